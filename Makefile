@@ -1,0 +1,30 @@
+PYTHON ?= python3
+DHORA ?= dhora
+SIGNOFF ?= signoff
+
+CELLS := bias_ref
+CLEAN_DIRS := build/gds build/signoff build/lut
+
+.PHONY: all layouts test signoff clean
+
+all: layouts
+
+# a cell's block name drops the bias_ prefix (bias_ref is built by 'dhora layout ref')
+# and every layout is redrawn, since it follows the generator code rather than one file
+layouts: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: FORCE
+	$(DHORA) layout $(patsubst bias_%,%,$*)
+	test -s $@
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	$(SIGNOFF) run signoff/bias_ldo.toml
+
+clean:
+	rm -rf $(CLEAN_DIRS)
+
+.PHONY: FORCE
+FORCE:

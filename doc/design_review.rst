@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan for the bias regulator and the ring mixer (*DHORA architecture*) was reviewed before any design work. Each finding is a case worked through the plan that fails, backed by hand calculation or a short single-device ngspice run on the kit's combined library. The plan was changed for every finding, and the change is covered by a test or a bench run in the part that builds it. No limit of the specification was eased.
+
+The first review is recorded in *Design review of the architecture*. The second review was made on the plan after that round was fixed, and looked at how the regulator and the mixer are proved together.
+
+Review of the architecture
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A flipped voltage follower with the native device as its control transistor holds the pass gate above VOUT + 0.1 V. At VIN 1.7 V, 3 mA, sf and -40 C the pass device then gets at most 0.6 V of VSG and needs about 7.8 mm of width. At VIN 1.9 V and fs that device leaks 0.23 mA (27 C) to 1.9 mA (85 C), which lifts VOUT to 1.87 to 1.90 V at no load. Its 6 to 12 pF gate gives 57 to 92 mV of undershoot.
+     - high
+     - The pass gate is driven from a node that swings from near VIN (pass device off at fs, 85 C, 1.9 V, no load) down to about 0.5 V (VSG 1.2 V at sf, -40 C, 1.7 V, 3 mA). The pass device is then about 80 um wide at L 0.35 um or 310 um at L 1 um. It is sized at sf and -40 C, and its leakage is checked at fs, 85 C and 1.9 V. Every bias current of the output stage returns to VSS or through a bleed on VOUT that is counted in the quiescent current.
+     - The output-stage study (later part): dc at zero load, step and psrr benches at sf -40 C and fs 85 C on the schematic.
+   * - DR2
+     - The native follower's gate cannot be biased from V1. For 10 uA at VSB 1.0 V the gate needs 1.12 to 1.34 V, while V1 is 1.61 V at -40 C and 1.13 V at 85 C (about -3.8 mV/K where -0.8 mV/K is needed). VOUT at tt then moves from 1.33 V to 0.95 V over temperature.
+     - high
+     - The OTA output sets the follower's operating point. V1 biases only the follower's current sink or the supply of the gate-drive branch, where its slope does no harm, and it stays off the path from VEB(Q2) to VREF.
+     - Node table of the regulator's sizing report and the dc bench over temperature (regulator sizing, later part).
+   * - DR3
+     - The collectors of pnp_05v5 are the substrate. With Q2 and Q3 stacked in one branch, Q3's emitter current leaves through its collector and Q2 carries only base current. V1 then spans 1.04 to 1.56 V and VEB(Q2) falls by 47 to 95 mV.
+     - high
+     - Q2 and Q3 each get their own emitter current branch from the core, so V1 is VEB(Q2) + VEB(Q3) with both at their design current.
+     - The reference bench of bias_ref (benches/bias_ldo/ref.sp) prints VEB(Q2) and V1 at every corner (rows ref_veb_q2 and ref_v1).
+   * - DR4
+     - At a 0.2 V input common mode a PMOS pair on an NMOS mirror runs in triode (VSD 0.085 to 0.26 V, gm/gds 0.7 to 30 at fs 85 C). Its output cannot rise above 0.94 V, which is below the follower's gate range.
+     - high
+     - A folded cascode (PMOS pair into NMOS folding sinks near 0.2 V, PMOS cascode output up to about VIN - 0.3 V), or a second stage with its own line in the current budget. The folding sinks count in the offset budget. DC gain is at least 60 dB at every corner.
+     - Loop and dc benches, and the gain and headroom table of the sizing report (error OTA, later part).
+   * - DR5
+     - A VREF tolerance of ±6 mV, multiplied by 5 at VOUT, uses the whole ±30 mV output row and leaves nothing for OTA gain, systematic offset, line and load regulation or wiring drop. The OTA's 0.23 V output span alone costs 12 mV at 40 dB of gain.
+     - high
+     - VREF is held to ±4 mV (±20 mV at VOUT). The other ±10 mV is split into finite gain under 1 mV (60 dB), systematic offset under 0.5 mV at VREF, and line and load under 3 mV. The divider senses at the VOUT port.
+     - Row ref_vref (±4 mV) of the reference bench of bias_ref, and the dc bench (later part). ref_vref is not met by the paper's structure and stands in signoff/pending until the VREF study closes it.
+   * - DR6
+     - The mismatch row is judged on a 30-sample sigma, whose estimate has a 13 % standard error. At a true sigma of 3.56 mV a set reads above 4 mV with 16 % probability, and there are seven sets. Divider units 2.85 um wide give a ratio sigma of 0.29 % instead of 0.2 %.
+     - medium
+     - The budget is a true sigma of 2.9 mV. OTA offset 0.35 mV (pfet_01v8_lvt pair, WL of at least 1,940 um² each), reference 0.35 mV (nfet_01v8_lvt, WL of at least 490 um² each, mirrors included) and divider units 5.73 um wide (0.145 %, 1.45 mV).
+     - Pelgrom sigma of the sizing report against the 30-sample run (regulator sizing, later part).
+   * - DR7
+     - The load-step droop is set by the ramp rate times the pass gate capacitance over gm of the follower times gm of the pass device at the 0.1 mA start, not by COUT. The plan's 58 mV assumed an instant step, and 200 pF of MIM still left 82 mV.
+     - high
+     - A small pass device (DR1) and a gate drive sized so that 29 uA/ns × Cgate / (gm_f × gm_p) stays under 40 mV at 85 C. COUT is about 50 pF. The step and PSRR benches run at sf and tt 85 C and at sf -40 C before the OTA is final.
+     - Step bench against the droop estimate of the sizing report (output-stage study, later part).
+   * - DR8
+     - The specification's rows imply about 450 regulator runs, 90 more for the R2 fault and 35 mixer transients. A wide pass device extracted as 1,550 fingers made a 2 us transient 8 times slower (30 s). CI would then run past 60 minutes on 2 cores.
+     - high
+     - A small pass device, and step and start-up decks with the fewest time points (fixed largest step, no saved vectors). A whole CI run is timed on 2 cores (signoff -j 2) once the first layout exists, and the time is recorded.
+     - .ci/run prints the seconds of every step. The 2-core time of a whole CI run is not recorded yet.
+   * - DR9
+     - A centroid check whose grid step is the placement pitch misses a one-pitch move. With N units a side the centroid shifts by only 1/N of a step, so the moved OTA unit fault would pass.
+     - medium
+     - The check's grid step is the 5 nm layout grid, which an exact common-centroid placement meets. Its tests move one unit by one pitch in both axes and both directions.
+     - Tests of the layout check (tests/test_checks.py). The fault moved_ota_unit comes with the error OTA (later part).
+   * - DR10
+     - A doubled W scaling in the lookup is hidden where a mirror forces the current of a device in weak inversion. ID is unchanged and gm moves by only about 7 %, so a 10 % agreement test may not trip.
+     - medium
+     - The agreement test compares gm, ID and Vdsat of every sized device. It includes devices above an inversion coefficient of 0.2 (pass device, mirror loads) and a voltage-driven test point.
+     - Fault doubled_w_scaling (lookup tables and sizing, later part).
+   * - DR11
+     - With only 1.0 V and 0.5 V at hand, source-follower buffers draw 3.1 to 5.0 mA with their gates at 1.0 V (rail_current fails) or 0.5 uA to 0.11 mA with their gates at 0.5 V. Switches at VSB 0.5 V need VGS of 0.55 to 0.67 V, while 5 dBm into a 50 Ω LO termination peaks at 0.56 V.
+     - medium
+     - The regulator core supplies a bias current to the mixer (port IBIAS, counted in the quiescent current with its bench load). Current sinks are placed under the followers, the IF outputs are AC-coupled (about 32 pF of MIM a side) and the LO termination is stated in the bench. rail_current is budgeted at ff 85 C.
+     - Conversion bench and rail_current row (mixer, later part). IBIAS is a port of bias_ref, and the reference bench prints it (row ref_ibias).
+   * - DR12
+     - A datasheet built by ``make`` needs a signoff report that a fresh clone lacks, and signoff empties its folder on every run.
+     - medium
+     - ``make`` builds the symbol, LEF and Verilog-A model from the netlist and GDS only. The datasheet is a step after ``signoff run`` in .ci/run that reads that run's report.json, and it is kept out of the rebuilt comparison.
+     - Order of the steps in .ci/run. The datasheet step comes with the views (later part), so .ci/run has none yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 36 26
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - The block's ports give no place for the loop probe in the extracted netlist, so the probe cannot be inserted into the feedback path after extraction.
+     - bias_ldo gets a SENSE port for the feedback side of VOUT, tied to VOUT outside the cell. loop.sp places the probe between VOUT and SENSE, and every other bench shorts them.
+     - Not built yet. The loop bench comes with the regulator's OTA and output stage (later part).
+   * - 2
+     - IBIAS has no stated value or tolerance, so the mixer can pass rail_current and still overload the rail when cold.
+     - The nominal, least and greatest IBIAS over corners and temperature are stated and printed by the reference's bench, and rail_current runs at the greatest value.
+     - Covered by the reference bench of bias_ref (benches/bias_ldo/ref.sp), which prints IBIAS at every corner against its stated range of 2 to 8 uA (row ref_ibias). rail_current at the greatest IBIAS comes with the mixer (later part).
+   * - 3
+     - The mixer's capacitors on VTAP load the feedback divider, while the regulator is proved with VTAP open.
+     - A greatest capacitance and a least series resistance are stated for the load on VTAP. The loop, step and startup benches run with VTAP open and with that load.
+     - Not built yet. These benches come with the regulator's OTA and output stage (later part).
+   * - 4
+     - LO-to-IF isolation measured on perfectly matched switches passes whatever the design.
+     - The conversion bench runs the switches with fixed-seed mismatch and prints the least isolation.
+     - Not built yet. The conversion bench comes with the mixer (later part).

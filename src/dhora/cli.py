@@ -1,0 +1,98 @@
+import argparse
+import subprocess
+import sys
+
+from dhora import __version__
+from dhora.kit import KitError
+
+SIGNOFF_CONFIG = {
+    "ref": "signoff/bias_ldo.toml",
+    "bias_ref": "signoff/bias_ldo.toml",
+    "ldo": "signoff/bias_ldo.toml",
+    "bias_ldo": "signoff/bias_ldo.toml",
+}
+
+
+def _pending(step: str) -> int:
+    print(f"dhora {step}: not built yet (pending in signoff/pending)", file=sys.stderr)
+    return 2
+
+
+def _layout(arguments: argparse.Namespace) -> int:
+    try:
+        from dhora.layout import blocks
+    except ImportError as missing:
+        print(f"dhora layout: the block builder cannot be loaded ({missing})", file=sys.stderr)
+        return 1
+    try:
+        written = blocks.build(arguments.name)
+    except KitError as error:
+        print(f"dhora layout: {error}", file=sys.stderr)
+        return 1
+    if written is not None:
+        print(written)
+    return 0
+
+
+def _verify(arguments: argparse.Namespace) -> int:
+    command = ["signoff", "run", SIGNOFF_CONFIG[arguments.name]]
+    try:
+        return subprocess.run(command).returncode
+    except FileNotFoundError:
+        print("dhora verify: the signoff command is not installed", file=sys.stderr)
+        return 127
+
+
+def _parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(
+        prog="dhora",
+        description="Sizing, layout and post-layout proof of the SKY130 bias regulator and ring mixer.")
+    parser.add_argument("--version", action="version", version=f"dhora {__version__}")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    lut = commands.add_parser("lut", help="gm/ID tables from the kit's models")
+    lut_steps = lut.add_subparsers(dest="step", required=True, metavar="STEP")
+    build = lut_steps.add_parser("build", help="sweep the devices at every corner and temperature")
+    build.add_argument("--devices", required=True, help="comma-separated, e.g. nfet_01v8_lvt,pfet_01v8_lvt")
+    build.add_argument("--corners", required=True, help="comma-separated, e.g. tt,ss,ff,sf,fs")
+    build.add_argument("--temps", required=True, help="comma-separated degrees C, e.g. -40,27,85")
+    build.set_defaults(handler=lambda arguments: _pending("lut build"))
+
+    size = commands.add_parser("size", help="gm/ID sizing of a block from its specification")
+    size.add_argument("block", choices=["ldo", "mixer"])
+    size.add_argument("spec", nargs="?", help="sizing input, e.g. specs/bias_ldo.toml")
+    size.set_defaults(handler=lambda arguments: _pending(f"size {arguments.block}"))
+
+    layout = commands.add_parser("layout", help="draw a block into build/gds/")
+    layout.add_argument("name", help="block, e.g. ref")
+    layout.set_defaults(handler=_layout)
+
+    verify = commands.add_parser("verify", help="run signoff on a block")
+    verify.add_argument("name", choices=sorted(SIGNOFF_CONFIG))
+    verify.set_defaults(handler=_verify)
+
+    views = commands.add_parser("views", help="symbol, LEF, Verilog-A model and datasheet")
+    views.add_argument("name")
+    views.set_defaults(handler=lambda arguments: _pending(f"views {arguments.name}"))
+    return parser
+
+
+def _join_temperatures(argv: list[str]) -> list[str]:
+    # argparse takes "--temps -40,27,85" for two options, so the list is bound to its flag
+    joined = []
+    for argument in argv:
+        if joined and joined[-1] == "--temps" and argument.startswith("-"):
+            joined[-1] = f"--temps={argument}"
+        else:
+            joined.append(argument)
+    return joined
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    arguments = _parser().parse_args(_join_temperatures(argv))
+    return arguments.handler(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,563 @@
+import functools
+import math
+import re
+
+import klayout.db as db
+
+from dhora import kit
+from dhora.layout.device import GRID, Device
+from dhora.layout.devices import IMPLANT_ENC, KEEPOUT, tap_ring
+
+XHIGH = "sky130_fd_pr__res_xhigh_po"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+RES_MODELS = "libs.tech/combined/continuous/models_resistors.spice"
+RES_PARAMETERS = "libs.tech/combined/continuous/parameters_res_nom.spice"
+FET_PARAMETERS = "libs.tech/combined/continuous/parameters_fet_tt.spice"
+FIXED_RESISTORS = "libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
+PCELLS = "libs.tech/magic/sky130A.tcl"
+
+DBU = 0.001
+STEP = round(GRID / DBU)
+
+# rule values in nm, from sky130A_mr.drc and the drc and cifinput sections of sky130A.tech
+
+# precision poly resistor
+RES_SPACE = 210  # poly.2, precision resistor to precision resistor
+RES_DIFF_SPACE = 480  # poly.9
+HEAD_CUT = 190  # licon.1b
+HEAD_CUT_LENGTH = 2000  # licon.1c
+HEAD_CUT_END = 80  # licon.8a, and the xpc grow of Magic's cifinput
+HEAD = HEAD_CUT_LENGTH + HEAD_CUT_END
+URPM_WIDTH = 1270  # urpm.1a
+URPM_SPACE = 840  # urpm.2
+BODY_MIN = 350  # Magic's width rule on uhrpoly
+
+# Magic writes its slots 0.52 um apart, not at the 0.35 um of licon.2b, to meet the
+# contact count rule, and grows psdm, npc and urpm by these amounts around the resistor.
+HEAD_CUT_SPACE = 520
+PSDM_ENC = 110
+NPC_ENC = 95
+URPM_ENC = 200
+
+# li1, mcon, met1, via1 and met2
+LI_LICON_END = 80  # li.5
+MCON = 170  # ct.1
+MCON_SPACE = 190  # ct.2
+M1_MCON_END = 60  # m1.5
+M1_SPACE = 140  # m1.2
+VIA1 = 150  # via.1a
+VIA1_SPACE = 170  # via.2
+VIA1_END = 85  # via.5a, m2.5
+BAR = max(VIA1 + 2 * VIA1_END, MCON + 2 * M1_MCON_END)
+
+# via2, met3, capm, via3 and met4
+VIA2 = 200  # via2.1a
+VIA2_SPACE = 200  # via2.2
+VIA2_END = 85  # via2.5
+VIA3 = 200  # via3.1
+VIA3_SPACE = 200  # via3.2
+VIA3_END = 90  # via3.5
+CAPM_SPACE = 840  # capm.2a
+CAPM_M3_ENC = 140  # capm.3
+CAPM_VIA3_ENC = 140  # capm.4
+CAPM_VIA2_SPACE = 100  # capm.8 of Magic
+CAPM_M3_SPACE = 1340  # capm.11 of Magic, unrelated met3 to the capm edge
+PLATE_SPACE = 1200  # capm.2b
+VIA_PAD = max(VIA3 + 2 * VIA3_END, VIA2 + 2 * VIA2_END, BAR)
+VIA_PITCH = max(VIA3 + VIA3_SPACE, VIA2 + VIA2_SPACE, VIA1 + VIA1_SPACE)
+
+# keep-out margins, half the spacing of the layer at the cell edge
+RES_MARGIN = URPM_SPACE // 2
+MIM_MARGIN = PLATE_SPACE // 2
+
+UNIT_SPACE = 1000
+
+assert CAPM_M3_SPACE - CAPM_M3_ENC >= PLATE_SPACE
+assert URPM_ENC + RES_MARGIN + KEEPOUT + IMPLANT_ENC >= RES_DIFF_SPACE
+
+
+class PassiveError(ValueError):
+    pass
+
+
+# kit facts
+
+def _kit_layer(name: str) -> tuple[int, int]:
+    # sky130A.lyp names urpm without a purpose, which kit.layer does not look up
+    try:
+        return kit.layer(name)
+    except kit.KitError:
+        layers = kit._layer_map()
+        if name in layers:
+            return layers[name]
+        raise
+
+
+@functools.lru_cache(maxsize=16)
+def _read(path, stamp: tuple[int, int]) -> str:
+    return path.read_text()
+
+
+def _kit_text(relative: str):
+    path = kit.kit_file(relative)
+    status = path.stat()
+    return path, _read(path, (status.st_mtime_ns, status.st_size))
+
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def xhigh_widths() -> dict[float, str]:
+    """Widths (um) of the fixed-width res_xhigh_po subcircuits in the kit, with their names."""
+    path, text = _kit_text(FIXED_RESISTORS)
+    names = re.findall(rf"^\s*\.subckt\s+({XHIGH}_(\d+)p(\d+))\s", text, re.IGNORECASE | re.MULTILINE)
+    if not names:
+        raise kit.KitError(f"{path} has no {XHIGH}_<w> subcircuit")
+    return {float(f"{whole}.{fraction}"): name for name, whole, fraction in names}
+
+
+def _corner_value(relative: str, name: str) -> float:
+    path, text = _kit_text(relative)
+    match = re.search(rf"\b{name}\s*=\s*\{{\s*({_NUMBER})\s*\+\s*corner_factor\s*\*\s*({_NUMBER})\s*\}}", text)
+    if not match:
+        raise kit.KitError(f"{path}: no value of {name} in the form {{a+corner_factor*b}}")
+    return float(match.group(1)) + float(match.group(2))
+
+
+def xhigh_model() -> dict[str, float]:
+    """Constants of the res_xhigh_po model at tt, read from the kit's continuous models."""
+    path, text = _kit_text(RES_MODELS)
+    block = re.search(rf"^\.subckt\s+{XHIGH}\s.*?^\.ends\s+{XHIGH}\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise kit.KitError(f"{path} has no subcircuit {XHIGH}")
+    body = re.sub(r"\s+", "", block.group(0))
+    n = f"({_NUMBER})"
+    forms = {
+        "leff": rf"leff={{l-{n}}}",
+        "weff": rf"weff={{w-{n}\+2\*sw_polycd}}",
+        "rhead": rf"rhead0={{{n}/\(weff-{n}\*max\({n}-w,0\)\+{n}\)}}",
+        "rbody": rf"rbody0={{sw_{XHIGH}_rs\*leff/\(weff-{n}\*max\({n}-w,0\)\)}}",
+    }
+    found = {}
+    for key, form in forms.items():
+        match = re.search(form, body)
+        if not match:
+            raise kit.KitError(f"{path}: {XHIGH} no longer has the {key} equation in the form this code reads")
+        found[key] = [float(value) for value in match.groups()]
+    if found["rhead"][1:3] != found["rbody"]:
+        raise kit.KitError(f"{path}: {XHIGH} narrows its head and body by different terms")
+    return {
+        "dl": found["leff"][0],
+        "dw": found["weff"][0],
+        "head": found["rhead"][0],
+        "crowding": found["rhead"][1],
+        "crowding_width": found["rhead"][2],
+        "head_width": found["rhead"][3],
+        "rs": _corner_value(RES_PARAMETERS, f"sw_{XHIGH}_rs"),
+        "head_factor": _corner_value(RES_PARAMETERS, "sw_poly_head_res"),
+        "polycd": _corner_value(FET_PARAMETERS, "sw_polycd"),
+    }
+
+
+def xhigh_resistance(w: float, l: float) -> float:
+    """Resistance (Ohm) of one res_xhigh_po of width w and body length l (um), tt, no bias.
+
+    The model's equations: the body is rs * (l - dl) / weff with weff = w - dw + 2 * sw_polycd,
+    less a crowding term below 0.69 um, and each of the two heads is 188.2 / (weff + 1.41).
+    """
+    _xhigh_width(w)
+    if not isinstance(l, (int, float)) or not (math.isfinite(l) and l > 0):
+        raise PassiveError(f"{XHIGH}: body length {l!r} um must be a positive number")
+    m = xhigh_model()
+    weff = w - m["dw"] + 2 * m["polycd"] - m["crowding"] * max(m["crowding_width"] - w, 0.0)
+    body = m["rs"] * (l - m["dl"]) / weff
+    head = m["head_factor"] * m["head"] / (weff + m["head_width"])
+    return body + 2 * head
+
+
+def unit_length(w: float, resistance: float) -> float:
+    """Body length (um, on the layout grid) of a res_xhigh_po unit of width w closest to resistance."""
+    _xhigh_width(w)
+    if not isinstance(resistance, (int, float)) or not (math.isfinite(resistance) and resistance > 0):
+        raise PassiveError(f"{XHIGH}: resistance {resistance!r} Ohm must be a positive number")
+    per_um = xhigh_resistance(w, 2.0) - xhigh_resistance(w, 1.0)
+    exact = 1.0 + (resistance - xhigh_resistance(w, 1.0)) / per_um
+    if exact <= 0:
+        raise PassiveError(f"{XHIGH}: {resistance} Ohm is below the heads' resistance at width {w} um")
+    steps = math.floor(exact / GRID)
+    lengths = [round(s * GRID, 6) for s in (steps, steps + 1) if s > 0]
+    best = min(lengths, key=lambda l: abs(xhigh_resistance(w, l) - resistance))
+    _xhigh_length(w, best)
+    return best
+
+
+def pcell_defaults(device: str) -> dict[str, str]:
+    """Parameter defaults of a kit PCell, as written in sky130A.tcl."""
+    path, text = _kit_text(PCELLS)
+    match = re.search(rf"proc sky130::{device}_defaults \{{\}} \{{\s*return \{{(.*?)\}}\s*\}}", text, re.DOTALL)
+    if not match:
+        raise kit.KitError(f"{path} has no defaults for {device}")
+    words = re.findall(r"\{[^}]*\}|[^\s\\]+", match.group(1))
+    if len(words) % 2:
+        raise kit.KitError(f"{path}: the defaults of {device} do not pair up")
+    return dict(zip(words[::2], words[1::2]))
+
+
+def _pcell_number(device: str, key: str) -> float:
+    defaults = pcell_defaults(device)
+    try:
+        return float(defaults[key])
+    except (KeyError, ValueError):
+        raise kit.KitError(f"{PCELLS}: {device} has no number for {key}") from None
+
+
+def mim_limits() -> tuple[float, float, float, float]:
+    """Least and greatest W and L (um) of one cap_mim_m3_1, from the kit's PCell.
+
+    The model files give no range for this device.
+    """
+    return tuple(_pcell_number(MIM, key) for key in ("wmin", "wmax", "lmin", "lmax"))
+
+
+# checks of sizes
+
+def _nm(value: float, what: str) -> int:
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PassiveError(f"{what} {value!r} is not a number")
+    nm = round(value / DBU)
+    if abs(nm - value / DBU) > 1e-6 or nm % STEP:
+        raise PassiveError(f"{what} {value} um is not on the {GRID} um grid")
+    return nm
+
+
+def _xhigh_width(w: float) -> str:
+    widths = xhigh_widths()
+    for width, name in widths.items():
+        if isinstance(w, (int, float)) and abs(w - width) < 1e-9:
+            return name
+    listed = ", ".join(f"{width:g}" for width in sorted(widths))
+    raise PassiveError(f"{XHIGH} comes in the widths {listed} um only, not {w!r}")
+
+
+def _xhigh_length(w: float, l: float) -> int:
+    name = _xhigh_width(w)
+    length = _nm(l, f"{name} body length")
+    least = max(_pcell_number(name, "lmin"), (BODY_MIN + 2 * HEAD_CUT_END) * DBU)
+    if length < round(least / DBU):
+        raise PassiveError(f"{name}: body length {l} um is below the least of {least:g} um")
+    return length
+
+
+# drawing
+
+class _Drawing:
+    def __init__(self):
+        self.shapes = []
+
+    def box(self, layer: str, box: db.Box):
+        for value in (box.left, box.bottom, box.right, box.top):
+            assert value % STEP == 0, f"{layer} edge {value} nm is off grid"
+        assert not box.empty() and box.width() > 0 and box.height() > 0, f"{layer} box is empty"
+        self.shapes.append((layer, box))
+
+    def bbox(self, *layers: str) -> db.Box:
+        box = db.Box()
+        for layer, shape in self.shapes:
+            if not layers or layer in layers:
+                box += shape
+        return box
+
+    def emit(self, layout: db.Layout, name: str, shift: db.Vector) -> db.Cell:
+        if abs(layout.dbu - DBU) > 1e-12:
+            raise ValueError(f"layout dbu is {layout.dbu} um; the passive generators draw in {DBU} um")
+        cell = layout.create_cell(name)
+        indexes = {}
+        for layer, shape in self.shapes:
+            if layer not in indexes:
+                indexes[layer] = layout.layer(*_kit_layer(layer))
+            cell.shapes(indexes[layer]).insert(shape.moved(shift))
+        return cell
+
+
+def _row(start: int, end: int, size: int, space: int) -> list[int]:
+    """Lower edges of as many items as fit in [start, end], centred on the grid."""
+    if end - start < size:
+        return []
+    count = (end - start - size) // (size + space) + 1
+    span = count * size + (count - 1) * space
+    first = start + (end - start - span) // 2 // STEP * STEP
+    return [first + n * (size + space) for n in range(count)]
+
+
+def _at_least(box: db.Box, size: int) -> db.Box:
+    grow_x = max(0, -(-(size - box.width()) // (2 * STEP)) * STEP)
+    grow_y = max(0, -(-(size - box.height()) // (2 * STEP)) * STEP)
+    return box.enlarged(grow_x, grow_y)
+
+
+def _um(box: db.Box, shift: db.Vector = db.Vector()) -> db.DBox:
+    return box.moved(shift).to_dtype(DBU)
+
+
+def _tag(value: float) -> str:
+    return f"{value:g}".replace(".", "p")
+
+
+# res_xhigh_po
+
+def _resistor(drawing: _Drawing, left: int, width: int, length: int) -> tuple[db.Box, db.Box]:
+    """One vertical resistor, body from y = 0 to length; returns the li1 boxes of its heads.
+
+    Each head's contact slots start at the body's edge, where Magic ends the poly.res marker,
+    so that Magic extracts the body length as l.
+    """
+    drawing.box("poly", db.Box(left, -HEAD, left + width, length + HEAD))
+    drawing.box("poly.res", db.Box(left, 0, left + width, length))
+    heads = []
+    for cut_bottom in (-HEAD_CUT_LENGTH, length):
+        for x in _row(left + HEAD_CUT_END, left + width - HEAD_CUT_END, HEAD_CUT, HEAD_CUT_SPACE):
+            drawing.box("licon1", db.Box(x, cut_bottom, x + HEAD_CUT, cut_bottom + HEAD_CUT_LENGTH))
+        heads.append(db.Box(left, cut_bottom - LI_LICON_END, left + width, cut_bottom + HEAD_CUT_LENGTH + LI_LICON_END))
+    return heads[0], heads[1]
+
+
+def _pin(drawing: _Drawing, head: db.Box) -> db.Box:
+    """mcon array and met1 over a head's li1; returns the met1 box."""
+    drawing.box("met1", head)
+    for x in _row(head.left + M1_MCON_END, head.right - M1_MCON_END, MCON, MCON_SPACE):
+        for y in _row(head.bottom + M1_MCON_END, head.top - M1_MCON_END, MCON, MCON_SPACE):
+            drawing.box("mcon", db.Box(x, y, x + MCON, y + MCON))
+    return head
+
+
+def _implants(drawing: _Drawing) -> db.Box:
+    """psdm, npc and urpm over all resistors of the drawing; returns the keep-out."""
+    poly = drawing.bbox("poly")
+    psdm = poly.enlarged(PSDM_ENC, PSDM_ENC)
+    urpm = _at_least(poly.enlarged(URPM_ENC, URPM_ENC), URPM_WIDTH)
+    drawing.box("psdm", psdm)
+    drawing.box("npc", poly.enlarged(NPC_ENC, NPC_ENC))
+    drawing.box("urpm", urpm)
+    keepout = urpm.enlarged(RES_MARGIN, RES_MARGIN) + psdm.enlarged(KEEPOUT, KEEPOUT)
+    metal = drawing.bbox("li1", "met1")
+    return keepout + metal.enlarged(M1_SPACE // 2, M1_SPACE // 2)
+
+
+def _pitch(width: int, space: float) -> int:
+    gap = _nm(space, "space between resistors")
+    if gap < RES_SPACE:
+        raise PassiveError(f"space between resistors {space} um is below {RES_SPACE * DBU:g} um (poly.2)")
+    return width + gap
+
+
+def res_xhigh_po(layout: db.Layout, w: float, l: float, name: str | None = None) -> Device:
+    """One res_xhigh_po of width w and body length l (um), drawn vertically: 'r0' below, 'r1' above.
+
+    The body length is the poly.res marker's length, which Magic extracts as l. The heads
+    add their own resistance (see xhigh_resistance). The substrate terminal is left to a
+    tap ring or taps placed next to the keep-out.
+    """
+    model = _xhigh_width(w)
+    width, length = _nm(w, f"{model} width"), _xhigh_length(w, l)
+    drawing = _Drawing()
+    bottom, top = _resistor(drawing, 0, width, length)
+    for head in (bottom, top):
+        drawing.box("li1", head)
+    pins = {"r0": _pin(drawing, bottom), "r1": _pin(drawing, top)}
+    keepout = _implants(drawing)
+    shift = db.Vector(-keepout.left, -keepout.bottom)
+    cell = drawing.emit(layout, name or f"xres_{_tag(w)}_l{_tag(l)}", shift)
+    return Device(cell, model, {pin: [_um(box, shift)] for pin, box in pins.items()}, _um(keepout, shift),
+                  {"w": w, "l": l, "resistance": xhigh_resistance(w, l)})
+
+
+def res_series(layout: db.Layout, w: float, l_total: float, segments: int, name: str | None = None,
+               space: float = UNIT_SPACE * DBU) -> Device:
+    """A meander of equal res_xhigh_po segments side by side, joined head to head on li1.
+
+    Pins 'r0' (first segment, below) and 'r1' (last segment, above or below). LVS merges the
+    segments into one resistor of length l_total.
+    """
+    model = _xhigh_width(w)
+    if not isinstance(segments, int) or isinstance(segments, bool) or segments < 1:
+        raise PassiveError(f"{model} series needs a whole number of segments of at least 1, not {segments!r}")
+    total = _nm(l_total, f"{model} total length")
+    if total % (segments * STEP):
+        raise PassiveError(f"{model}: {l_total} um in {segments} segments is off the {GRID} um grid")
+    l = round(total // segments * DBU, 6)
+    width, length = _nm(w, f"{model} width"), _xhigh_length(w, l)
+    pitch = _pitch(width, space)
+    drawing = _Drawing()
+    heads = [_resistor(drawing, n * pitch, width, length) for n in range(segments)]
+
+    # joins alternate between the top and bottom heads
+    for n in range(segments - 1):
+        side = 1 if n % 2 == 0 else 0
+        drawing.box("li1", heads[n][side] + heads[n + 1][side])
+    first = heads[0][0]
+    last = heads[-1][1] if segments % 2 else heads[-1][0]
+    for head in (first, last):
+        drawing.box("li1", head)
+    pins = {"r0": _pin(drawing, first), "r1": _pin(drawing, last)}
+    keepout = _implants(drawing)
+    shift = db.Vector(-keepout.left, -keepout.bottom)
+    cell = drawing.emit(layout, name or f"xres_{_tag(w)}_l{_tag(l_total)}_s{segments}", shift)
+    return Device(cell, model, {pin: [_um(box, shift)] for pin, box in pins.items()}, _um(keepout, shift),
+                  {"w": w, "l": l_total, "segments": segments, "segment_l": l,
+                   "resistance": segments * xhigh_resistance(w, l)})
+
+
+def res_array(layout: db.Layout, w: float, l: float, pattern: str, name: str | None = None,
+              space: float = UNIT_SPACE * DBU, ring: bool = True, tie_dummies: bool = False) -> Device:
+    """A row of equal res_xhigh_po units at one pitch, in the order of pattern (e.g. 'DAAABD').
+
+    Unit n (counted from the left, dummies included) has pins 'un.r0' (below) and 'un.r1'
+    (above). Every dummy ('D') is shorted end to end by a narrow met1 bar, which keeps it clear
+    of the wide-metal rule, and the dummies are joined by a met1 strap above the top heads,
+    pin 'dummy'. With ring, a p+ tap ring from devices.tap_ring surrounds the row, pin 'sub',
+    and tie_dummies joins the strap to the ring's upper pad inside the cell.
+    """
+    model = _xhigh_width(w)
+    if not isinstance(pattern, str) or not pattern or not pattern.isalpha():
+        raise PassiveError(f"{model} array needs a pattern of unit letters such as 'DAABBD', not {pattern!r}")
+    if tie_dummies and not (ring and "D" in pattern):
+        raise PassiveError(f"{model} array: tie_dummies needs the ring and at least one dummy")
+    width, length = _nm(w, f"{model} width"), _xhigh_length(w, l)
+    pitch = _pitch(width, space)
+    drawing = _Drawing()
+    pins = {}
+    dummies = []
+    for n, letter in enumerate(pattern):
+        bottom, top = _resistor(drawing, n * pitch, width, length)
+        drawing.box("li1", bottom)
+        drawing.box("li1", top)
+        if letter == "D":
+            dummies.append((bottom, top))
+        else:
+            pins[f"u{n}.r0"] = _pin(drawing, bottom)
+            pins[f"u{n}.r1"] = _pin(drawing, top)
+
+    # dummies and their strap
+    if dummies:
+        strap_bottom = dummies[0][1].top + M1_SPACE
+        strap = db.Box(dummies[0][0].left, strap_bottom, dummies[-1][0].right, strap_bottom + BAR)
+        for bottom, top in dummies:
+            _pin(drawing, bottom)
+            _pin(drawing, top)
+            middle = (bottom.left + bottom.right) // 2 // STEP * STEP
+            drawing.box("met1", db.Box(middle - BAR // 2, bottom.bottom, middle + BAR // 2, strap.top))
+        drawing.box("met1", strap)
+        pins["dummy"] = strap
+
+    keepout = _implants(drawing)
+    shift = db.Vector(-keepout.left, -keepout.bottom)
+    cell = drawing.emit(layout, name or f"xres_{_tag(w)}_l{_tag(l)}_{pattern}", shift)
+    pins = {pin: [_um(box, shift)] for pin, box in pins.items()}
+    keepout = _um(keepout, shift)
+    params = {"w": w, "l": l, "pattern": pattern, "pitch": pitch * DBU,
+              "units": {n: letter for n, letter in enumerate(pattern)},
+              "resistance": xhigh_resistance(w, l), "ring": None}
+    if not ring:
+        return Device(cell, model, pins, keepout, params)
+
+    # guard ring, and the strap joined to its upper pad
+    guard = tap_ring(layout, keepout, "p", name=f"{cell.name}_ring")
+    cell.insert(db.CellInstArray(guard.cell.cell_index(), db.Trans()))
+    pins["sub"] = guard.pins["b"]
+    params["ring"] = "devices.tap_ring"
+    if tie_dummies:
+        pad = max(guard.pins["b"], key=lambda box: box.top)
+        strap = pins["dummy"][0]
+        met1 = layout.layer(*_kit_layer("met1"))
+        cell.shapes(met1).insert(db.DBox(min(strap.left, pad.left), strap.bottom, max(strap.right, pad.right), strap.top))
+        cell.shapes(met1).insert(db.DBox(pad.left, strap.bottom, pad.right, pad.top))
+        params["ring"] = "devices.tap_ring, dummies tied"
+    shift = db.DVector(-guard.keepout.left, -guard.keepout.bottom)
+    cell.transform(db.DTrans(shift))
+    pins = {pin: [box.moved(shift) for box in boxes] for pin, boxes in pins.items()}
+    return Device(cell, model, pins, guard.keepout.moved(shift), params)
+
+
+# cap_mim_m3_1
+
+def _mim_size(w: float, l: float) -> tuple[int, int]:
+    w_min, w_max, l_min, l_max = mim_limits()
+    width, length = _nm(w, f"{MIM} W"), _nm(l, f"{MIM} L")
+    if not (w_min - 1e-9 <= w <= w_max + 1e-9 and l_min - 1e-9 <= l <= l_max + 1e-9):
+        raise PassiveError(f"{MIM}: W {w} um, L {l} um is outside the kit's range of "
+                           f"W {w_min:g} to {w_max:g} um and L {l_min:g} to {l_max:g} um")
+    return width, length
+
+
+def _via_row(drawing: _Drawing, left: int, right: int, middle: int, layers: tuple[str, ...]):
+    """Stacked vias along a bar, centred on one another and on the bar's middle line."""
+    size = {"via": VIA1, "via2": VIA2, "via3": VIA3}
+    for x in _row(left + VIA3_END, right - VIA3_END, VIA3, VIA_PITCH - VIA3):
+        centre = x + VIA3 // 2
+        for layer in layers:
+            half = size[layer] // 2
+            drawing.box(layer, db.Box(centre - half, middle - half, centre + half, middle + half))
+
+
+def mim_array(layout: db.Layout, w: float, l: float, rows: int, cols: int, name: str | None = None) -> Device:
+    """rows x cols cap_mim_m3_1 units of W w and L l (um) on one met3 bottom plate, tops joined on met4.
+
+    Pin 'c0' (top plate) is a met1 bar along the top edge and 'c1' (bottom plate) one along
+    the bottom edge. Each plate comes down to met1 through a row of stacked vias next to its
+    bar: via3, via2 and via1 from a met3 island past the bottom plate for the top plate, via2
+    and via1 for the bottom plate. The cell draws met1, met2, met3, capm, met4 and via1 to
+    via3, and its met2 lies only over those two via rows.
+    """
+    for count, what in ((rows, "rows"), (cols, "columns")):
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise PassiveError(f"{MIM} array needs a whole number of {what} of at least 1, not {count!r}")
+    width, length = _mim_size(w, l)
+    drawing = _Drawing()
+
+    # top plates and their via3
+    for row in range(rows):
+        for col in range(cols):
+            capm = db.Box(0, 0, width, length).moved(col * (width + CAPM_SPACE), row * (length + CAPM_SPACE))
+            drawing.box("capm", capm)
+            inner = capm.enlarged(-CAPM_VIA3_ENC, -CAPM_VIA3_ENC)
+            for x in _row(inner.left, inner.right, VIA3, VIA3_SPACE):
+                for y in _row(inner.bottom, inner.top, VIA3, VIA3_SPACE):
+                    drawing.box("via3", db.Box(x, y, x + VIA3, y + VIA3))
+    capms = drawing.bbox("capm")
+    plate = capms.enlarged(CAPM_M3_ENC, CAPM_M3_ENC)
+
+    # Each via row's met2 stays one spacing clear of its pin bar, so that a router's met2
+    # landing on the bar never meets it.
+
+    # bottom plate, widened below for its via row
+    row_top = capms.bottom - CAPM_VIA2_SPACE - (VIA_PAD - VIA2) // 2
+    bottom_row = db.Box(plate.left, row_top - VIA_PAD, plate.right, row_top)
+    c1 = db.Box(plate.left, bottom_row.bottom - M1_SPACE - BAR, plate.right, bottom_row.bottom - M1_SPACE)
+    drawing.box("met3", plate + bottom_row)
+    drawing.box("met2", bottom_row)
+    drawing.box("met1", bottom_row + c1)
+    _via_row(drawing, bottom_row.left, bottom_row.right, bottom_row.center().y, ("via2", "via"))
+
+    # top plate through met4 to a met3 island above the bottom plate
+    island_bottom = capms.top + CAPM_M3_SPACE
+    top_row = db.Box(capms.left, island_bottom, capms.right, island_bottom + VIA_PAD)
+    c0 = db.Box(capms.left, top_row.top + M1_SPACE, capms.right, top_row.top + M1_SPACE + BAR)
+    drawing.box("met3", top_row)
+    drawing.box("met2", top_row)
+    drawing.box("met1", top_row + c0)
+    drawing.box("met4", db.Box(capms.left, capms.bottom, capms.right, top_row.top))
+    _via_row(drawing, top_row.left, top_row.right, top_row.center().y, ("via3", "via2", "via"))
+
+    keepout = drawing.bbox().enlarged(MIM_MARGIN, MIM_MARGIN)
+    shift = db.Vector(-keepout.left, -keepout.bottom)
+    cell = drawing.emit(layout, name or f"mim_{_tag(w)}x{_tag(l)}_{rows}x{cols}", shift)
+    pins = {"c0": [_um(c0, shift)], "c1": [_um(c1, shift)]}
+    return Device(cell, MIM, pins, _um(keepout, shift),
+                  {"w": w, "l": l, "rows": rows, "cols": cols, "area": rows * cols * w * l,
+                   "layers": ("met1", "via", "met2", "via2", "met3", "capm", "via3", "met4"),
+                   "met2": [_um(bottom_row, shift), _um(top_row, shift)]})
+
+
+def mim(layout: db.Layout, w: float, l: float, name: str | None = None) -> Device:
+    """One cap_mim_m3_1 of W w and L l (um): top plate 'c0', bottom plate 'c1' (see mim_array)."""
+    return mim_array(layout, w, l, 1, 1, name=name or f"mim_{_tag(w)}x{_tag(l)}")

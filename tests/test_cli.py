@@ -1,0 +1,128 @@
+import subprocess
+import sys
+import types
+
+import pytest
+
+import dhora
+import dhora.layout
+from dhora import cli
+from dhora.kit import KitError
+
+
+def test_help(capsys):
+    with pytest.raises(SystemExit) as done:
+        cli.main(["--help"])
+    assert done.value.code == 0
+    text = capsys.readouterr().out
+    for command in ("lut", "size", "layout", "verify", "views"):
+        assert command in text
+
+
+def test_version(capsys):
+    with pytest.raises(SystemExit) as done:
+        cli.main(["--version"])
+    assert done.value.code == 0
+    assert capsys.readouterr().out.strip() == f"dhora {dhora.__version__}"
+
+
+def test_installed_command():
+    result = subprocess.run(["dhora", "--version"], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.strip() == f"dhora {dhora.__version__}"
+
+
+@pytest.mark.parametrize("argv", [
+    ["lut", "build", "--devices", "nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt",
+     "--corners", "tt,ss,ff,sf,fs", "--temps", "-40,27,85"],
+    ["size", "ldo", "specs/bias_ldo.toml"],
+    ["size", "mixer", "specs/ring_mixer.toml"],
+    ["views", "ldo"],
+])
+def test_pending_steps(capsys, argv):
+    assert cli.main(argv) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    lines = output.err.splitlines()
+    assert len(lines) == 1
+    assert "not built yet" in lines[0] and "signoff/pending" in lines[0]
+
+
+def test_missing_command_fails(capsys):
+    with pytest.raises(SystemExit) as done:
+        cli.main([])
+    assert done.value.code == 2
+
+
+# verify
+
+@pytest.mark.parametrize("name", ["ref", "bias_ref", "ldo", "bias_ldo"])
+def test_verify_runs_signoff(monkeypatch, name):
+    calls = []
+
+    def fake_run(command, **options):
+        calls.append((command, options))
+        return subprocess.CompletedProcess(command, 3)
+
+    monkeypatch.setattr(cli.subprocess, "run", fake_run)
+    assert cli.main(["verify", name]) == 3
+    assert calls == [(["signoff", "run", "signoff/bias_ldo.toml"], {})]
+
+
+def test_verify_passes_success(monkeypatch):
+    monkeypatch.setattr(cli.subprocess, "run", lambda command: subprocess.CompletedProcess(command, 0))
+    assert cli.main(["verify", "ldo"]) == 0
+
+
+def test_verify_unknown_block(monkeypatch):
+    monkeypatch.setattr(cli.subprocess, "run", lambda command: pytest.fail("signoff was called"))
+    with pytest.raises(SystemExit) as done:
+        cli.main(["verify", "mixer"])
+    assert done.value.code == 2
+
+
+def test_verify_without_signoff(monkeypatch, capsys):
+    def missing(command):
+        raise FileNotFoundError(command[0])
+
+    monkeypatch.setattr(cli.subprocess, "run", missing)
+    assert cli.main(["verify", "ref"]) == 127
+    assert "signoff command is not installed" in capsys.readouterr().err
+
+
+# layout
+
+def fake_blocks(monkeypatch, build):
+    module = types.ModuleType("dhora.layout.blocks")
+    module.build = build
+    monkeypatch.setitem(sys.modules, "dhora.layout.blocks", module)
+    monkeypatch.setattr(dhora.layout, "blocks", module, raising=False)
+
+
+def test_layout_calls_builder(monkeypatch, capsys):
+    names = []
+
+    def build(name):
+        names.append(name)
+        return "build/gds/bias_ref.gds"
+
+    fake_blocks(monkeypatch, build)
+    assert cli.main(["layout", "ref"]) == 0
+    assert names == ["ref"]
+    assert capsys.readouterr().out.strip() == "build/gds/bias_ref.gds"
+
+
+def test_layout_kit_error(monkeypatch, capsys):
+    def build(name):
+        raise KitError("kit 'nokit' is not supported")
+
+    fake_blocks(monkeypatch, build)
+    assert cli.main(["layout", "ref"]) == 1
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_layout_without_builder(monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "dhora.layout.blocks", None)
+    monkeypatch.delattr(dhora.layout, "blocks", raising=False)
+    assert cli.main(["layout", "ref"]) == 1
+    assert "cannot be loaded" in capsys.readouterr().err

@@ -1,0 +1,46 @@
+# DHORA
+
+DHORA sizes, lays out and proves after layout two analog blocks of a 2.4 GHz Doppler radar front end on SKY130 (sky130A). The first is the on-chip bias regulator `bias_ldo`, which takes 1.8 V and delivers a 1.0 V rail, a 0.5 V tap and a bias current for the mixer. The second is the double-balanced resistive ring mixer `ring_mixer`, whose four nfet_01v8_lvt switches are biased from the regulator's tap. DHORA is a Python package with one command, `dhora`, and the same steps can be called from Python.
+
+## Set-up
+
+On a fresh machine, the whole CI job (install, tests, build, sign-off) is run with:
+
+```
+bash .ci/run
+```
+
+The tests alone are run with:
+
+```
+python3 -m pip install -e '.[test]' && make test
+```
+
+## Commands
+
+| Command | Action |
+| --- | --- |
+| `make` | Builds every netlist and layout from source (now `build/gds/bias_ref.gds`) |
+| `make test` | Runs the test suite (`python3 -m pytest -q`) |
+| `make signoff` | Runs `signoff run signoff/bias_ldo.toml` on what was built |
+| `make clean` | Removes the built layouts, tables and sign-off runs |
+| `dhora layout NAME` | Draws a block into `build/gds/` (`ref` gives `bias_ref.gds`) |
+| `dhora verify NAME` | Runs `signoff run signoff/bias_ldo.toml` for `ref`, `bias_ref`, `ldo` or `bias_ldo`, with its output and exit code |
+| `dhora lut build --devices ... --corners ... --temps ...` | gm/ID tables from the kit's models (not built yet) |
+| `dhora size ldo\|mixer SPEC` | gm/ID sizing of a block (not built yet) |
+| `dhora views NAME` | Symbol, LEF, Verilog-A model and datasheet (not built yet) |
+
+A step that is not built yet prints one line on stderr and exits with 2. Its row is listed in `signoff/pending`.
+
+## Tools
+
+| Tool | Use |
+| --- | --- |
+| ngspice | Every simulation, in batch mode with one thread a run |
+| magic | Parasitic extraction, run by signoff |
+| netgen | LVS, run by signoff |
+| klayout | Layout generation (`klayout.db`) and the kit's DRC deck |
+| sky130A | The process kit, found at `$PDK_ROOT/sky130A` |
+| signoff | The sign-off command installed on the machine |
+
+The sign-off verdict is the last line that `signoff` prints. Only `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that every failure is an item listed in `signoff/pending`.
