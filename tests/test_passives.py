@@ -21,7 +21,7 @@ def layout():
 
 def boxes(cell, layer):
     layout = cell.layout()
-    index = layout.find_layer(*passives._kit_layer(layer))
+    index = layout.find_layer(*kit.layer(layer))
     if index is None:
         return []
     region = db.Region(cell.begin_shapes_rec(index)).merged()
@@ -35,7 +35,7 @@ def size(box):
 
 def drawn(cell, layer):
     layout = cell.layout()
-    index = layout.find_layer(*passives._kit_layer(layer))
+    index = layout.find_layer(*kit.layer(layer))
     return index is not None and not cell.begin_shapes_rec(index).at_end()
 
 

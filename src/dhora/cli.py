@@ -34,6 +34,29 @@ def _layout(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def _check(arguments: argparse.Namespace) -> int:
+    from dhora.layout import blocks, checks
+
+    try:
+        cell, groups = blocks.matched_groups(arguments.name)
+    except blocks.BlockError as error:
+        print(f"dhora check: {error}", file=sys.stderr)
+        return 2
+    gds = arguments.gds or str(blocks.BUILD / f"{cell}.gds")
+    return checks.report(gds, groups)
+
+
+def _figures(arguments: argparse.Namespace) -> int:
+    from dhora.views import figures
+
+    try:
+        print(figures.write(arguments.name, arguments.run, arguments.out))
+    except figures.FiguresError as error:
+        print(f"dhora figures: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _verify(arguments: argparse.Namespace) -> int:
     command = ["signoff", "run", SIGNOFF_CONFIG[arguments.name]]
     try:
@@ -67,9 +90,20 @@ def _parser() -> argparse.ArgumentParser:
     layout.add_argument("name", help="block, e.g. ref")
     layout.set_defaults(handler=_layout)
 
+    check = commands.add_parser("check", help="centroid and guard ring check of a drawn block")
+    check.add_argument("name", help="block, e.g. ref")
+    check.add_argument("--gds", help="layout to check (default build/gds/CELL.gds)")
+    check.set_defaults(handler=_check)
+
     verify = commands.add_parser("verify", help="run signoff on a block")
     verify.add_argument("name", choices=sorted(SIGNOFF_CONFIG))
     verify.set_defaults(handler=_verify)
+
+    tables = commands.add_parser("figures", help="tables of a signoff run's figures for doc/")
+    tables.add_argument("name", help="block, e.g. ref")
+    tables.add_argument("--run", help="signoff run folder (default build/signoff/bias_ldo)")
+    tables.add_argument("--out", help="page to write (default doc/bias_ref_figures.rst)")
+    tables.set_defaults(handler=_figures)
 
     views = commands.add_parser("views", help="symbol, LEF, Verilog-A model and datasheet")
     views.add_argument("name")

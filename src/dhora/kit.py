@@ -56,11 +56,12 @@ def _layer_map(kit: str | None = None) -> dict[str, tuple[int, int]]:
 
 def layer(name: str, kit: str | None = None) -> tuple[int, int]:
     """GDS layer and datatype of a kit layer such as 'met1.drawing' or 'met1' (drawing)."""
-    key = name if "." in name else f"{name}.drawing"
     layers = _layer_map(kit)
-    if key not in layers:
-        raise KitError(f"layer {name!r} is not in the kit's layer map")
-    return layers[key]
+    # a few layers, such as urpm, have no purpose in the kit's layer map
+    for key in (name,) if "." in name else (f"{name}.drawing", name):
+        if key in layers:
+            return layers[key]
+    raise KitError(f"layer {name!r} is not in the kit's layer map")
 
 
 def device_name(name: str) -> str:

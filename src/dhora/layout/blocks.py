@@ -1,4 +1,3 @@
-import json
 from pathlib import Path
 
 import klayout.db as db
@@ -29,19 +28,21 @@ def _ringed(layout, name, placements, kind):
     return placements + [Placement(f"{name}_ring", ring, keepout.left, keepout.bottom)]
 
 
-def _row(placements, gap=0.0, x=0.0, y=0.0):
-    """Placements side by side, bottoms aligned, at `gap` um between keep-outs."""
+def _row(placements, gap=0.0, x=0.0, y=0.0, centred=False):
+    """Placements side by side at `gap` um between keep-outs, bottoms or centres aligned."""
+    tallest = max(device.keepout.height() for _, device in placements)
     laid = []
     for name, device in placements:
-        laid.append(Placement(name, device, round(x, 3), y))
+        lift = (tallest - device.keepout.height()) / 2 if centred else 0.0
+        laid.append(Placement(name, device, round(x, 3), round(y + lift, 3)))
         x += device.keepout.width() + gap
     return laid
 
 
 def _mirrored_row(pairs, gap=0.0):
-    """A row symmetric about its centre: pairs of (name, Device), outermost first, then the middle."""
+    """A row symmetric about its centre: pairs of (name, Device), outermost first."""
     order = [p for p, _ in pairs] + [q for _, q in reversed(pairs)]
-    return _row(order, gap)
+    return _row(order, gap, centred=True)
 
 
 # bias_ref
@@ -138,16 +139,24 @@ def build_bias_ref(out=None):
     out = Path(out or BUILD / "bias_ref.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
-    groups = out.with_suffix(".groups.json")
-    groups.write_text(json.dumps(bias_ref_groups(), indent=2) + "\n")
     return out
 
 
 BUILDERS = {"bias_ref": build_bias_ref}
+GROUPS = {"bias_ref": bias_ref_groups}
 
 
-def build(name, out=None):
+def _cell(name):
     cell = ALIASES.get(name)
     if cell is None:
         raise BlockError(f"no layout for {name!r}; known: {', '.join(sorted(ALIASES))}")
-    return BUILDERS[cell](out)
+    return cell
+
+
+def matched_groups(name):
+    cell = _cell(name)
+    return cell, GROUPS[cell]()
+
+
+def build(name, out=None):
+    return BUILDERS[_cell(name)](out)

@@ -195,8 +195,13 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("groups", help="JSON: {GROUP: {\"members\": [...], \"guard_ring\": true}}")
     args = parser.parse_args(argv)
+    return report(args.gds, args.groups)
+
+
+def report(gds, groups):
+    """Print every finding; 0 when all pass, 1 on a failed finding, 2 when the check cannot run."""
     try:
-        findings = check_centroids(args.gds, args.groups) + check_guard_rings(args.gds, args.groups)
+        findings = check_centroids(gds, groups) + check_guard_rings(gds, groups)
     except LayoutCheckError as error:
         print(f"ERROR {error}")
         return 2

@@ -82,17 +82,6 @@ class PassiveError(ValueError):
 
 # kit facts
 
-def _kit_layer(name: str) -> tuple[int, int]:
-    # sky130A.lyp names urpm without a purpose, which kit.layer does not look up
-    try:
-        return kit.layer(name)
-    except kit.KitError:
-        layers = kit._layer_map()
-        if name in layers:
-            return layers[name]
-        raise
-
-
 @functools.lru_cache(maxsize=16)
 def _read(path, stamp: tuple[int, int]) -> str:
     return path.read_text()
@@ -274,7 +263,7 @@ class _Drawing:
         indexes = {}
         for layer, shape in self.shapes:
             if layer not in indexes:
-                indexes[layer] = layout.layer(*_kit_layer(layer))
+                indexes[layer] = layout.layer(*kit.layer(layer))
             cell.shapes(indexes[layer]).insert(shape.moved(shift))
         return cell
 
@@ -468,7 +457,7 @@ def res_array(layout: db.Layout, w: float, l: float, pattern: str, name: str | N
     if tie_dummies:
         pad = max(guard.pins["b"], key=lambda box: box.top)
         strap = pins["dummy"][0]
-        met1 = layout.layer(*_kit_layer("met1"))
+        met1 = layout.layer(*kit.layer("met1"))
         cell.shapes(met1).insert(db.DBox(min(strap.left, pad.left), strap.bottom, max(strap.right, pad.right), strap.top))
         cell.shapes(met1).insert(db.DBox(pad.left, strap.bottom, pad.right, pad.top))
         params["ring"] = "devices.tap_ring, dummies tied"

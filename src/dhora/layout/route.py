@@ -112,6 +112,17 @@ class _Index:
         return False
 
 
+    def crowding(self, box, owner, space):
+        """How many boxes of other owners lie within spacing of box."""
+        found = set()
+        reach = max(space, self.reach)
+        for key in self._keys(_grow(box, reach)):
+            for other, other_owner, other_space in self.cells.get(key, ()):
+                if other_owner != owner and _overlap(_grow(box, max(space, other_space)), other):
+                    found.add(other)
+        return len(found)
+
+
 class _Router:
     def __init__(self, layout, top_cell, nets, keepouts, widths, margin, via_cost):
         self.layout = layout
@@ -131,7 +142,7 @@ class _Router:
         self.enclosure_end = self._units(VIA_ENCLOSURE_END)
         self.via_pitch = self._units(VIA_PITCH)
         self.via_cost = self._units(via_cost if via_cost is not None else 2 * TRACK_PITCH)
-        self.spot_cost = 4 * self.pitch
+        self.spot_cost = 2 * self.pitch
         self.hole_area = int(round(MET_HOLE_AREA / self.dbu ** 2))
 
         self._read_nets(nets, widths)
@@ -260,9 +271,10 @@ class _Router:
                     low, high, y = plan
                     ys.add(y)
                     fit = (high - low) // self.pitch + 1
-                    if sum(low <= x <= high for x in xs) < fit:
-                        first = low + (high - low - (fit - 1) * self.pitch) // 2 // self.grid * self.grid
-                        xs.update(first + k * self.pitch for k in range(fit))
+                    if fit == 1:
+                        xs.add((low + high) // 2 // self.grid * self.grid)
+                    else:
+                        xs.update(low + k * (high - low) // (fit - 1) // self.grid * self.grid for k in range(fit))
                     plans[(name, number, box)] = plan
         self.xs = sorted(xs)
         self.ys = sorted(ys)
@@ -270,7 +282,7 @@ class _Router:
         self.row = {y: i for i, y in enumerate(self.ys)}
 
         self.landings = {}
-        self.spots = defaultdict(set)
+        self.spots = _Index(self._units(2.0))
         for name in self.names:
             for number, group in enumerate(self.groups[name]):
                 spots = {}
@@ -285,8 +297,8 @@ class _Router:
                 if not spots:
                     raise RoutingError(f"net {name}: pin at {_um_point(group[0], self.dbu)} is too small for a via1")
                 self.landings[(name, number)] = spots
-                for spot in spots:
-                    self.spots[spot].add(name)
+                for landing in spots.values():
+                    self.spots.add(landing.met2, name, self.space)
 
     def _pad(self, name):
         return max(self._units(VIA_PAD), self.width[name])
@@ -294,8 +306,11 @@ class _Router:
     def _cut_count(self, size):
         return max(1, (size - 2 * self.enclosure_end + self.via_space) // self.via_pitch)
 
+    def _landing_columns(self, name, box):
+        return max(1, min(self._cut_count(self._pad(name)), self._cut_count(box[2] - box[0])))
+
     def _landing_plan(self, name, box):
-        columns = self._cut_count(self._pad(name))
+        columns = self._landing_columns(name, box)
         span = columns * self.cut + (columns - 1) * self.via_space
         low = box[0] + self.enclosure_end + span // 2
         high = box[2] - self.enclosure_end - span // 2
@@ -309,7 +324,7 @@ class _Router:
 
     def _landing(self, name, box, x, y):
         pad = self._pad(name) // 2
-        columns = self._cut_count(2 * pad)
+        columns = self._landing_columns(name, box)
         first = x - (columns - 1) * self.via_pitch // 2
         half = self.cut // 2
         cuts = [(first + k * self.via_pitch - half, y - half, first + k * self.via_pitch + half, y + half) for k in range(columns)]
@@ -372,6 +387,21 @@ class _Router:
         self.cache[key] = free
         return free
 
+    def _covers_spot(self, name, a, b):
+        key = ("spot", a, b) if a <= b else ("spot", b, a)
+        cached = self.cache.get(key)
+        if cached is None:
+            if a[0] != b[0]:
+                box = self._via(name, a[1], a[2])[0]
+            else:
+                box = self._wire(name, MET2, a, b)
+            cached = self.spots.crowding(box, name, self.space)
+            self.cache[key] = cached
+        return cached
+
+    def _landing_penalty(self, name, landing):
+        return self.spot_cost * self.spots.crowding(landing.met2, name, self.space)
+
     def _landing_free(self, name, landing):
         key = ("landing", id(landing))
         cached = self.cache.get(key)
@@ -429,15 +459,15 @@ class _Router:
                 landing = targets.get((node[1], node[2]))
                 if landing is not None and self._landing_free(name, landing):
                     sink = ("sink", node[1], node[2])
-                    total = cost + self.via_cost
+                    total = cost + self.via_cost + self._landing_penalty(name, landing)
                     if total < best.get(sink, float("inf")):
                         best[sink] = total
                         parent[sink] = (node, landing)
                         heapq.heappush(heap, (total, total, next(counter), sink))
             for step, length in self._neighbours(node):
                 total = cost + length
-                if step[0] == MET2 and self.spots.get((step[1], step[2]), {name}) - {name}:
-                    total += self.spot_cost
+                if step[0] == MET2:
+                    total += self.spot_cost * self._covers_spot(name, node, step)
                 if total >= best.get(step, float("inf")):
                     continue
                 if not self._step_free(name, node, step):
@@ -484,7 +514,7 @@ class _Router:
                 for (ix, iy), landing in self.landings[(name, done)].items():
                     node = (MET2, ix, iy)
                     if node not in sources and self._landing_free(name, landing):
-                        sources[node] = (self.via_cost, landing)
+                        sources[node] = (self.via_cost + self._landing_penalty(name, landing), landing)
             found = self._connect(name, sources, self.landings[(name, number)])
             if found is None:
                 return False, groups[number][0]
