@@ -1,13 +1,16 @@
 PYTHON ?= python3
-DHORA ?= dhora
+DHORA ?= $(PYTHON) -m dhora.cli
+
+# the tree's own sources, also in a copy that signoff plants a fault in
+export PYTHONPATH := $(CURDIR)/src
 SIGNOFF ?= signoff
 
 CELLS := bias_ref
 CLEAN_DIRS := build/gds build/signoff build/lut
 
-.PHONY: all layouts test signoff clean
+.PHONY: all layouts check test signoff clean
 
-all: layouts
+all: layouts check
 
 # a cell's block name drops the bias_ prefix (bias_ref is built by 'dhora layout ref')
 # and every layout is redrawn, since it follows the generator code rather than one file
@@ -16,6 +19,9 @@ layouts: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: FORCE
 	$(DHORA) layout $(patsubst bias_%,%,$*)
 	test -s $@
+
+check: layouts
+	$(DHORA) check ref
 
 test:
 	$(PYTHON) -m pytest -q

@@ -42,7 +42,7 @@ XMP5i IBIAS a VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XMP5j IBIAS a VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 
 * start-up: MS1 pulls the mirror gate down until VEB(Q1) turns MN6 on
-XMP6 s VSS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XMP6 s V1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 XMN6 s x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 XMS1 a s VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 .ends

@@ -104,7 +104,7 @@ def build_bias_ref(out=None):
         "VIN": [(f"MP{m}{s}", "s") for m, n in (("1", 2), ("2", 2), ("3", 2), ("4", 2), ("5", 10)) for s in "abcdefghij"[:n]]
                + [("MP6", "s"), ("MN3a", "d"), ("MN3b", "d"), ("pfets_ring", "b")],
         "VSS": [("nfets_ring", "b"), ("rb_ring", "b"), ("Q1", "c"), ("Q2", "c"), ("Q3", "c"), ("Q1", "b"), ("Q2", "b"),
-                ("RB", "r1"), ("MP6", "g")]
+                ("RB", "r1")]
                + [(name, "s") for name in ("MN2a", "MN2b", "MN6", "MS1")],
         "a": [(f"MP{m}{s}", "g") for m, n in (("1", 2), ("2", 2), ("3", 2), ("4", 2), ("5", 10)) for s in "abcdefghij"[:n]]
              + [("MP1a", "d"), ("MP1b", "d"), ("MN1", "d"), ("MS1", "d")],
@@ -112,7 +112,7 @@ def build_bias_ref(out=None):
         "r": [("MN1", "s"), ("RB", "r0")],
         "e2": [("MP3a", "d"), ("MP3b", "d"), ("Q2", "e"), ("Q3", "b"), ("MN3a", "g"), ("MN3b", "g"),
                ("MN2a", "g"), ("MN2b", "g")],
-        "V1": [("MP4a", "d"), ("MP4b", "d"), ("Q3", "e")],
+        "V1": [("MP4a", "d"), ("MP4b", "d"), ("Q3", "e"), ("MP6", "g")],
         "VREF": [("MN3a", "s"), ("MN3b", "s"), ("MN2a", "d"), ("MN2b", "d")],
         "IBIAS": [(f"MP5{s}", "d") for s in "abcdefghij"],
         "s": [("MP6", "d"), ("MN6", "d"), ("MS1", "g")],

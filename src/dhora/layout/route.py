@@ -142,7 +142,7 @@ class _Router:
         self.enclosure_end = self._units(VIA_ENCLOSURE_END)
         self.via_pitch = self._units(VIA_PITCH)
         self.via_cost = self._units(via_cost if via_cost is not None else 2 * TRACK_PITCH)
-        self.spot_cost = 2 * self.pitch
+        self.spot_cost = self.pitch // 2
         self.hole_area = int(round(MET_HOLE_AREA / self.dbu ** 2))
 
         self._read_nets(nets, widths)
