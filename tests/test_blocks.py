@@ -52,3 +52,8 @@ def test_every_port_label_sits_on_met1(bias_ref_gds):
 def test_unknown_block_is_refused():
     with pytest.raises(blocks.BlockError, match="no layout for 'nokit'"):
         blocks.build("nokit")
+
+
+def test_same_source_gives_the_same_gds(bias_ref_gds, tmp_path):
+    again = blocks.build("ref", tmp_path / "bias_ref.gds")
+    assert again.read_bytes() == bias_ref_gds.read_bytes()

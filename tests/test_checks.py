@@ -171,6 +171,25 @@ def test_empty_layout_raises(tmp_path):
         check_guard_rings(path, PAIR)
 
 
+def test_several_top_cells_need_a_name(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    device = unit(layout)
+    insert(top, place_common_centroid({"A": device, "B": device}, "ABBA", PITCH, group="pair"))
+    layout.create_cell("orphan").shapes(layout.layer(*kit.layer("met1"))).insert(db.DBox(0, 0, 1, 1))
+    path = tmp_path / "two_tops.gds"
+    layout.write(str(path))
+    groups = tmp_path / "groups.json"
+    groups.write_text(json.dumps(PAIR))
+    with pytest.raises(LayoutCheckError, match="name the one"):
+        check_centroids(path, PAIR)
+    assert verdicts(check_centroids(path, PAIR, top="top")) == [("pair", True)]
+    with pytest.raises(LayoutCheckError, match="no cell"):
+        check_centroids(path, PAIR, top="nothing")
+    assert main([str(path), str(groups), "--top", "top"]) == 1
+
+
 def test_garbled_layout_raises(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 10)

@@ -202,6 +202,28 @@ def test_wide_metal_needs_wider_space():
     assert spacing_errors({None: {"met1": [plate]}, "a": {"met1": [db.DBox(4.28, 0, 4.5, 1)]}}) == []
 
 
+@pytest.mark.parametrize("hole, flagged", [((0.35, 0.4), False), ((0.35, 0.395), True)])
+def test_small_hole_in_a_net(hole, flagged):
+    width, height = hole
+    ring = [db.DBox(0, 0, 1, 0.3), db.DBox(0, 0.3 + height, 1, 0.6 + height),
+            db.DBox(0, 0.3, 0.3, 0.3 + height), db.DBox(0.3 + width, 0.3, 1, 0.3 + height)]
+    errors = spacing_errors({"a": {"met2": ring}})
+    assert (errors != []) == flagged
+    if flagged:
+        assert "hole" in errors[0]
+
+
+@pytest.mark.parametrize("layer, box, flagged", [
+    ("met2", db.DBox(0, 0, 0.26, 0.26), False),
+    ("met2", db.DBox(0, 0, 0.26, 0.255), True),
+    ("met1", db.DBox(0, 0, 0.2, 0.415), False),
+    ("met1", db.DBox(0, 0, 0.2, 0.41), True),
+])
+def test_small_piece_of_a_net(layer, box, flagged):
+    errors = spacing_errors({"a": {layer: [box]}})
+    assert (errors != []) == flagged
+
+
 def test_fixed_metal_is_not_compared_with_itself():
     shapes = {None: {"met1": [db.DBox(0, 0, 1, 1), db.DBox(1.05, 0, 2, 1)]}}
     assert spacing_errors(shapes) == []
@@ -278,3 +300,52 @@ def test_real_devices_route_clean():
 
     assert connectivity_errors(flat(layout, top), nets) == []
     assert spacing_errors(owned(result, nets)) == []
+
+
+def test_existing_spacing_error_fails_the_result_and_draws_nothing():
+    layout, top, pin, keepouts = block([(0, 0), (6, 0)])
+    met1 = layout.layer(*kit.layer("met1"))
+    bar = pin(0, "d")[0]
+    top.shapes(met1).insert(db.DBox(bar.left, bar.top + 0.1, bar.right, bar.top + 0.4))
+    nets = {"a": pin(0, "d") + pin(1, "d")}
+    with pytest.raises(RoutingError, match=r"nets a and \(fixed metal\) are closer"):
+        route(layout, top, nets, keepouts)
+    assert top.shapes(layout.layer(*kit.layer("via"))).is_empty()
+    assert top.shapes(layout.layer(*kit.layer("met2"))).is_empty()
+
+
+def test_vias_on_neighbouring_bars_keep_apart():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    device = stub(layout, "tight", width=1.2, bar=0.32, gap=0.14)
+    for x in (0, 3):
+        top.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
+    pin = {t: [b, b.moved(db.DVector(3, 0))] for t, (b,) in device.pins.items()}
+    nets = {"gate": pin["g"], "source": pin["s"], "drain": pin["d"]}
+    keepouts = [device.keepout, device.keepout.moved(db.DVector(3, 0))]
+    result = route(layout, top, nets, keepouts)
+
+    assert spacing_errors(owned(result, nets)) == []
+    assert connectivity_errors(flat(layout, top), nets) == []
+    cuts = [(name, b) for name, layers in result.shapes.items() for b in layers["via1"]]
+    for i, (first, a) in enumerate(cuts):
+        for second, b in cuts[i + 1:]:
+            if first != second:
+                gap = max(b.left - a.right, a.left - b.right, b.bottom - a.top, a.bottom - b.top)
+                assert gap >= VIA_SPACE - 1e-9
+
+
+@pytest.mark.xfail(strict=True, raises=RoutingError,
+                   reason="a wide net keeps its full width over a device, so a 1 um supply on the middle bar "
+                          "of a narrow device covers the via spots of the bar above or below it")
+def test_wide_supply_on_middle_bar_of_narrow_device():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    device = stub(layout, "narrow", width=1.4)
+    for x in (0, 4):
+        top.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
+    pin = {t: [b, b.moved(db.DVector(4, 0))] for t, (b,) in device.pins.items()}
+    nets = {"vss": pin["s"], "gate": pin["g"], "drain": pin["d"]}
+    route(layout, top, nets, [device.keepout, device.keepout.moved(db.DVector(4, 0))], widths={"vss": 1.0})

@@ -18,6 +18,13 @@ class BlockError(RuntimeError):
     pass
 
 
+def _save_options():
+    # no time stamps, so that the same source always gives the same GDS
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    return options
+
+
 def _ringed(layout, name, placements, kind):
     """Close a tap ring round placements; returns the group with the ring as its last member."""
     inner = db.DBox()
@@ -138,7 +145,7 @@ def build_bias_ref(out=None):
 
     out = Path(out or BUILD / "bias_ref.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
+    layout.write(str(out), _save_options())
     return out
 
 

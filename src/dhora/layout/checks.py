@@ -80,7 +80,7 @@ def read_groups(source):
     return groups
 
 
-def read_layout(gds_path):
+def read_layout(gds_path, top=None):
     path = Path(gds_path)
     if not path.is_file():
         raise LayoutCheckError(f"layout {path} does not exist")
@@ -89,10 +89,16 @@ def read_layout(gds_path):
         layout.read(str(path))
     except RuntimeError as error:
         raise LayoutCheckError(f"layout {path} cannot be read: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayoutCheckError(f"layout {path} has {len(tops)} top cells, not one")
-    top = tops[0]
+    if top is not None:
+        cell = layout.cell(top)
+        if cell is None:
+            raise LayoutCheckError(f"layout {path} has no cell {top}")
+        top = cell
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise LayoutCheckError(f"layout {path} has {len(tops)} top cells; name the one to check")
+        top = tops[0]
     if top.bbox().empty():
         raise LayoutCheckError(f"layout {path} is empty")
     return layout, top
@@ -126,10 +132,10 @@ def find_units(layout, top):
     return found
 
 
-def check_centroids(gds_path, groups):
+def check_centroids(gds_path, groups, top=None):
     """Fails a group whose members' centroids differ by more than one grid step in x or y."""
     groups = read_groups(groups)
-    layout, top = read_layout(gds_path)
+    layout, top = read_layout(gds_path, top)
     units = find_units(layout, top)
     findings = []
     for name, spec in groups.items():
@@ -163,10 +169,10 @@ def check_centroids(gds_path, groups):
     return findings
 
 
-def check_guard_rings(gds_path, groups):
+def check_guard_rings(gds_path, groups, top=None):
     """Fails a group whose units (dummies included) are not all inside one closed loop of tap."""
     groups = read_groups(groups)
-    layout, top = read_layout(gds_path)
+    layout, top = read_layout(gds_path, top)
     units = find_units(layout, top)
     findings = []
     for name, spec in groups.items():
@@ -194,14 +200,15 @@ def main(argv=None):
                                      description="Centroid and guard ring check of matched groups in a GDS.")
     parser.add_argument("gds")
     parser.add_argument("groups", help="JSON: {GROUP: {\"members\": [...], \"guard_ring\": true}}")
+    parser.add_argument("--top", help="cell to check, where the GDS has more than one top cell")
     args = parser.parse_args(argv)
-    return report(args.gds, args.groups)
+    return report(args.gds, args.groups, args.top)
 
 
-def report(gds, groups):
+def report(gds, groups, top=None):
     """Print every finding; 0 when all pass, 1 on a failed finding, 2 when the check cannot run."""
     try:
-        findings = check_centroids(gds, groups) + check_guard_rings(gds, groups)
+        findings = check_centroids(gds, groups, top) + check_guard_rings(gds, groups, top)
     except LayoutCheckError as error:
         print(f"ERROR {error}")
         return 2

@@ -21,6 +21,9 @@ VIA_ENCLOSURE = 0.055
 VIA_ENCLOSURE_END = 0.085
 
 # track grid in um
+# A via pad encloses its cut by VIA_ENCLOSURE_END on all four sides, which meets via.4a, via.5a,
+# m2.4 and m2.5 at once and is wider than Magic's via1 contact (0.26 um). Pads on neighbouring
+# grid points of either layer then keep MET_SPACE.
 VIA_PAD = round(VIA_SIZE + 2 * VIA_ENCLOSURE_END, 3)
 VIA_PITCH = round(VIA_SIZE + VIA_SPACE, 3)
 TRACK_PITCH = round(VIA_PAD + MET_SPACE, 3)
@@ -517,7 +520,7 @@ class _Router:
                         sources[node] = (self.via_cost + self._landing_penalty(name, landing), landing)
             found = self._connect(name, sources, self.landings[(name, number)])
             if found is None:
-                return False, groups[number][0]
+                return False, f"no path reaches its pin at {_um_point(groups[number][0], self.dbu)}"
 
             start, path, end = found
             added = {"met1": [], "met2": [], "via1": []}
@@ -545,7 +548,7 @@ class _Router:
             connected.add(number)
             self.cache = {}
         if not self._mend(name, shapes):
-            return False, groups[0][0]
+            return False, "closing a gap within the net would come too near another net"
         return True, shapes
 
     def _mend(self, name, shapes):
@@ -614,10 +617,9 @@ class _Router:
             order = [failure[0]] + [n for n in order if n != failure[0]]
             if tuple(order) in tried:
                 break
-        name, pin, before = failure
+        name, reason, before = failure
         blockers = ", ".join(before) if before else "none"
-        raise RoutingError(f"net {name} cannot be routed: no path reaches its pin at {_um_point(pin, self.dbu)} "
-                           f"(nets routed before it: {blockers})")
+        raise RoutingError(f"net {name} cannot be routed: {reason} (nets routed before it: {blockers})")
 
     # proof of the result
 
@@ -687,12 +689,19 @@ class _Router:
 def route(layout, top_cell, nets, keepouts, widths=None, *, margin=3, attempts=None, via_cost=None, draw=True):
     """Wire nets on met1 (horizontal) and met2 (vertical) with via1, and draw them in top_cell.
 
-    nets maps a net name to its pins, met1 boxes in top-cell um. Touching pins of one net
-    count as one pin. keepouts are boxes that met1 routing never enters. widths gives a
-    wire width in um per net (default MET_WIDTH). Nets are routed one at a time with an A*
-    search on the track grid; a net that fails is moved to the front and all are routed
-    again, up to `attempts` orders. Nothing is drawn unless every net is routed and the
-    result passes spacing_errors and connectivity_errors.
+    nets maps a net name to its pins, met1 boxes in top-cell um, each drawn on met1 in the
+    cell. Touching pins of one net count as one pin. keepouts are boxes that met1 routing
+    never enters, apart from metal that joins a pin of its own net. widths gives a wire
+    width in um per net (default MET_WIDTH, below WIDE_METAL).
+
+    The grid has a track every TRACK_PITCH in x and y, plus a row through every pin and
+    columns spread along every pin, so each pin can take as many vias as fit on it. Nets
+    are routed one at a time, widest first, by an A* search from the net's tree to its
+    nearest unconnected pin. met2 that covers a via spot of another net's pin costs extra,
+    so that pins stay reachable. A net that fails is moved to the front and all nets are
+    routed again, up to `attempts` orders. Nothing is drawn unless every net is routed
+    and the result passes spacing_errors and connectivity_errors; else RoutingError names
+    the nets.
     """
     router = _Router(layout, top_cell, nets, keepouts, widths or {}, margin, via_cost)
     router.run(attempts)
