@@ -126,3 +126,27 @@ def test_layout_without_builder(monkeypatch, capsys):
     monkeypatch.delattr(dhora.layout, "blocks", raising=False)
     assert cli.main(["layout", "ref"]) == 1
     assert "cannot be loaded" in capsys.readouterr().err
+
+
+def test_check_unknown_block(capsys):
+    assert cli.main(["check", "nokit"]) == 2
+    assert "no layout for 'nokit'" in capsys.readouterr().err
+
+
+def test_check_missing_layout_fails(tmp_path, capsys):
+    assert cli.main(["check", "ref", "--gds", str(tmp_path / "none.gds")]) == 2
+    assert "does not exist" in capsys.readouterr().out
+
+
+def test_check_passes_a_fresh_layout(tmp_path, capsys):
+    from dhora.layout import blocks
+
+    gds = blocks.build("ref", tmp_path / "bias_ref.gds")
+    assert cli.main(["check", "ref", "--gds", str(gds)]) == 0
+    assert "4 passed, 0 failed" in capsys.readouterr().out
+
+
+def test_figures_without_a_run_fails(tmp_path, capsys):
+    assert cli.main(["figures", "ref", "--run", str(tmp_path), "--out", str(tmp_path / "page.rst")]) == 1
+    assert "run signoff first" in capsys.readouterr().err
+    assert not (tmp_path / "page.rst").exists()

@@ -20,11 +20,13 @@ python3 -m pip install -e '.[test]' && make test
 
 | Command | Action |
 | --- | --- |
-| `make` | Builds every netlist and layout from source (now `build/gds/bias_ref.gds`) |
+| `make` | Builds every netlist and layout from source (now `build/gds/bias_ref.gds`) and runs the layout check on it |
 | `make test` | Runs the test suite (`python3 -m pytest -q`) |
 | `make signoff` | Runs `signoff run signoff/bias_ldo.toml` on what was built |
 | `make clean` | Removes the built layouts, tables and sign-off runs |
 | `dhora layout NAME` | Draws a block into `build/gds/` (`ref` gives `bias_ref.gds`) |
+| `dhora check NAME` | Centroid and guard ring check of the matched groups in a drawn block |
+| `dhora figures NAME` | Writes the figures page of a block (`doc/bias_ref_figures.rst`) from the last sign-off run |
 | `dhora verify NAME` | Runs `signoff run signoff/bias_ldo.toml` for `ref`, `bias_ref`, `ldo` or `bias_ldo`, with its output and exit code |
 | `dhora lut build --devices ... --corners ... --temps ...` | gm/ID tables from the kit's models (not built yet) |
 | `dhora size ldo\|mixer SPEC` | gm/ID sizing of a block (not built yet) |
