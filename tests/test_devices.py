@@ -3,6 +3,7 @@ import pytest
 
 from dhora import kit
 from dhora.layout import devices as dv
+from dhora.layout.drawing import VIA1_END
 
 UPPER = ["via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
 
@@ -65,7 +66,7 @@ def every_device(layout):
 
 
 def test_pins_on_met1_and_wide_enough_for_via1(layout):
-    landing = (dv.VIA1 + 2 * dv.VIA1_M1_END) / 1000
+    landing = (dv.VIA1 + 2 * VIA1_END) / 1000
     assert landing == 0.32
     expected = {"nfet": "dgs", "pfet": "dgs", "pnp": "bce", "ptap": "b", "ntap": "b"}
     for device in every_device(layout):

@@ -1,14 +1,16 @@
+import functools
+
 import klayout.db as db
 
 from dhora import kit
-from dhora.layout.device import GRID, Device
+from dhora.layout.device import Device
+from dhora.layout.drawing import (BAR, DBU, LI_LICON_END, M1_MCON_END, M1_SPACE, MCON, MCON_SPACE, STEP, VIA1,
+                                  Drawing, at_least, fit_row, snap, tag, um)
+from dhora.layout.drawing import nm as grid_nm
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 PNP = "sky130_fd_pr__pnp_05v5"
-
-DBU = 0.001
-STEP = round(GRID / DBU)
 
 # rule values in nm, from sky130A_mr.drc and the drc section of sky130A.tech
 
@@ -28,17 +30,8 @@ LICON_POLY_END = 80  # licon.8a
 LICON_GATE = 55  # licon.11
 NPC_ENC = 100  # licon.15
 
-# li1 and mcon
+# li1
 LI_SPACE = 170  # li.3
-LI_LICON_END = 80  # li.5
-MCON = 170  # ct.1
-MCON_SPACE = 190  # ct.2
-M1_MCON_END = 60  # m1.5
-
-# met1 and via1
-M1_SPACE = 140  # m1.2
-VIA1 = 150  # via.1a
-VIA1_M1_END = 85  # via.5a
 
 # implants and wells
 IMPLANT_ENC = 125  # nsd.5a, psd.5a
@@ -48,7 +41,6 @@ NWELL_WIDTH = 840  # nwell.1
 NWELL_NDIFF_SPACE = 340  # difftap.9
 
 # derived sizes
-BAR = max(VIA1 + 2 * VIA1_M1_END, MCON + 2 * M1_MCON_END)
 RING_WIDTH = LICON + 2 * LICON_DIFF_END
 RING_PAD = 1000
 TAP_SIZE = LICON + 2 * LICON_TAP_END
@@ -64,60 +56,14 @@ class SizeError(ValueError):
     pass
 
 
-def _nm(value: float, what: str) -> int:
-    nm = round(value / DBU)
-    if abs(nm - value / DBU) > 1e-6 or nm % STEP:
-        raise SizeError(f"{what} {value} um is not on the {GRID} um grid")
-    return nm
-
-
-def _snap(value: float) -> int:
-    return int(value // STEP) * STEP
-
-
-def _row(start: int, end: int, size: int, space: int) -> list[int]:
-    """Lower edges of as many items as fit in [start, end], centred."""
-    if end - start < size:
-        return []
-    count = (end - start - size) // (size + space) + 1
-    span = count * size + (count - 1) * space
-    first = start + _snap((end - start - span) / 2)
-    return [first + n * (size + space) for n in range(count)]
-
-
-class _Drawing:
-    def __init__(self):
-        self.shapes = []
-
-    def box(self, layer: str, left: int, bottom: int, right: int, top: int):
-        if any(value % STEP for value in (left, bottom, right, top)) or right <= left or top <= bottom:
-            raise ValueError(f"{layer} box ({left}, {bottom}; {right}, {top}) nm is empty or off the grid")
-        self.shapes.append((layer, db.Box(left, bottom, right, top)))
-
-    def bbox(self) -> db.Box:
-        box = db.Box()
-        for _, shape in self.shapes:
-            box += shape
-        return box
-
-    def emit(self, layout: db.Layout, name: str, shift: db.Vector) -> db.Cell:
-        if abs(layout.dbu - DBU) > 1e-12:
-            raise ValueError(f"layout dbu is {layout.dbu} um; the device generators draw in {DBU} um")
-        cell = layout.create_cell(name)
-        for layer, shape in self.shapes:
-            cell.shapes(layout.layer(*kit.layer(layer))).insert(shape.moved(shift))
-        return cell
+_nm = functools.partial(grid_nm, error=SizeError)
 
 
 def _outward(box: db.DBox) -> db.Box:
     def nm(value):
         return round(value / DBU, 3)
 
-    return db.Box(_snap(nm(box.left)), _snap(nm(box.bottom)), -_snap(-nm(box.right)), -_snap(-nm(box.top)))
-
-
-def _um(box: db.Box, shift: db.Vector = db.Vector()) -> db.DBox:
-    return box.moved(shift).to_dtype(DBU)
+    return db.Box(snap(nm(box.left)), snap(nm(box.bottom)), -snap(-nm(box.right)), -snap(-nm(box.top)))
 
 
 # transistors
@@ -134,7 +80,7 @@ def mos(layout: db.Layout, model: str, w: float, l: float, nf: int = 1, name: st
     width, length = _nm(w, f"{model} W"), _nm(l, f"{model} L")
     kit.check_size(model, w * nf, l, nf)
     implant = "nsdm" if model == NFET else "psdm"
-    drawing = _Drawing()
+    drawing = Drawing()
 
     # diffusion
     end = max(LICON_DIFF_ENC + LICON + LICON_GATE, POLY_DIFF_EXT)
@@ -161,17 +107,17 @@ def mos(layout: db.Layout, model: str, w: float, l: float, nf: int = 1, name: st
     drawing.box("poly", 0, strap_bottom, span, strap_top)
 
     # gate contacts
-    contacts = _row(LICON_POLY_END, span - LICON_POLY_END, LICON, LICON_SPACE)
+    contacts = fit_row(LICON_POLY_END, span - LICON_POLY_END, LICON, LICON_SPACE)
     for x in contacts:
         drawing.box("licon1", x, gate_middle - LICON // 2, x + LICON, gate_middle + LICON // 2)
     drawing.box("npc", contacts[0] - NPC_ENC, gate_middle - LICON // 2 - NPC_ENC,
                 contacts[-1] + LICON + NPC_ENC, gate_middle + LICON // 2 + NPC_ENC)
     drawing.box("li1", 0, gate_middle - LICON // 2, span, gate_middle + LICON // 2)
-    for x in _row(M1_MCON_END, span - M1_MCON_END, MCON, MCON_SPACE):
+    for x in fit_row(M1_MCON_END, span - M1_MCON_END, MCON, MCON_SPACE):
         drawing.box("mcon", x, gate_middle - MCON // 2, x + MCON, gate_middle + MCON // 2)
 
     # source and drain stripes
-    rows = _row(LICON_DIFF_END, width - LICON_DIFF_END, LICON, LICON_SPACE)
+    rows = fit_row(LICON_DIFF_END, width - LICON_DIFF_END, LICON, LICON_SPACE)
     stripes = [end - LICON_GATE - LICON] + [left + length + LICON_GATE for left in lefts]
     for n, x in enumerate(stripes):
         for y in rows:
@@ -189,18 +135,14 @@ def mos(layout: db.Layout, model: str, w: float, l: float, nf: int = 1, name: st
         drawing.box("nwell", keepout.left, keepout.bottom, keepout.right, keepout.top)
     shift = db.Vector(-keepout.left, -keepout.bottom)
     kind = "nfet" if model == NFET else "pfet"
-    cell = drawing.emit(layout, name or f"{kind}_lvt_w{_tag(w)}_l{_tag(l)}_nf{nf}", shift)
-    pins = {"d": [_um(drain_bar, shift)], "g": [_um(gate_bar, shift)], "s": [_um(source_bar, shift)]}
-    return Device(cell, model, pins, _um(keepout, shift), {"w": w, "l": l, "nf": nf})
-
-
-def _tag(value: float) -> str:
-    return f"{value:g}".replace(".", "p")
+    cell = drawing.emit(layout, name or f"{kind}_lvt_w{tag(w)}_l{tag(l)}_nf{nf}", shift)
+    pins = {"d": [um(drain_bar, shift)], "g": [um(gate_bar, shift)], "s": [um(source_bar, shift)]}
+    return Device(cell, model, pins, um(keepout, shift), {"w": w, "l": l, "nf": nf})
 
 
 # taps and rings
 
-def _ring(drawing: _Drawing, inner: db.Box, kind: str) -> tuple[list[db.Box], db.Box]:
+def _ring(drawing: Drawing, inner: db.Box, kind: str) -> tuple[list[db.Box], db.Box]:
     implant = {"p": "psdm", "n": "nsdm"}[kind]
     near = KEEPOUT + IMPLANT_ENC
     left, bottom, right, top = inner.left, inner.bottom, inner.right, inner.top
@@ -220,22 +162,22 @@ def _ring(drawing: _Drawing, inner: db.Box, kind: str) -> tuple[list[db.Box], db
 
     # contacts, clear of the corners
     end = max(LICON_TAP_END, LICON_DIFF_END + LI_LICON_END)
-    for x in _row(outer.left + end, outer.right - end, LICON, LICON_SPACE):
+    for x in fit_row(outer.left + end, outer.right - end, LICON, LICON_SPACE):
         drawing.box("licon1", x, outer.bottom + LICON_DIFF_END, x + LICON, outer.bottom + LICON_DIFF_END + LICON)
         drawing.box("licon1", x, outer.top - LICON_DIFF_END - LICON, x + LICON, outer.top - LICON_DIFF_END)
     clear = LICON_DIFF_END + LICON + LICON_SPACE
-    for y in _row(outer.bottom + clear, outer.top - clear, LICON, LICON_SPACE):
+    for y in fit_row(outer.bottom + clear, outer.top - clear, LICON, LICON_SPACE):
         drawing.box("licon1", outer.left + LICON_DIFF_END, y, outer.left + LICON_DIFF_END + LICON, y + LICON)
         drawing.box("licon1", outer.right - LICON_DIFF_END - LICON, y, outer.right - LICON_DIFF_END, y + LICON)
 
     # pads on the bottom and top sides
     length = min(RING_PAD, outer.width())
-    pad_left = _snap((outer.left + outer.right - length) / 2)
+    pad_left = snap((outer.left + outer.right - length) / 2)
     pads = []
     for middle in (outer.bottom + RING_WIDTH // 2, outer.top - RING_WIDTH // 2):
         pad = db.Box(pad_left, middle - BAR // 2, pad_left + length, middle + BAR // 2)
         drawing.box("met1", pad.left, pad.bottom, pad.right, pad.top)
-        for x in _row(pad.left + M1_MCON_END, pad.right - M1_MCON_END, MCON, MCON_SPACE):
+        for x in fit_row(pad.left + M1_MCON_END, pad.right - M1_MCON_END, MCON, MCON_SPACE):
             drawing.box("mcon", x, middle - MCON // 2, x + MCON, middle + MCON // 2)
         pads.append(pad)
 
@@ -261,17 +203,17 @@ def tap_ring(layout: db.Layout, inner_box: db.DBox, kind: str, name: str | None 
     if inner_box.empty() or inner_box.width() < 0 or inner_box.height() < 0:
         raise ValueError(f"a tap ring needs an inner box, not {inner_box}")
     inner = _outward(inner_box)
-    drawing = _Drawing()
+    drawing = Drawing()
     pads, keepout = _ring(drawing, inner, kind)
     cell = drawing.emit(layout, name or f"{kind}tap_ring", db.Vector())
-    return Device(cell, f"{kind}tap_ring", {"b": [_um(pad) for pad in pads]}, _um(keepout),
-                  {"kind": kind, "inner": _um(inner)})
+    return Device(cell, f"{kind}tap_ring", {"b": [um(pad) for pad in pads]}, um(keepout),
+                  {"kind": kind, "inner": um(inner)})
 
 
 def tap(layout: db.Layout, kind: str, name: str | None = None) -> Device:
     """A single contacted tap with a met1 pad, pin 'b'; an n tap sits in its own nwell."""
     _kind(kind)
-    drawing = _Drawing()
+    drawing = Drawing()
     drawing.box("tap", 0, 0, TAP_SIZE, TAP_SIZE)
     drawing.box({"p": "psdm", "n": "nsdm"}[kind], -IMPLANT_ENC, -IMPLANT_ENC,
                 TAP_SIZE + IMPLANT_ENC, TAP_SIZE + IMPLANT_ENC)
@@ -284,17 +226,11 @@ def tap(layout: db.Layout, kind: str, name: str | None = None) -> Device:
     drawing.box("met1", pad.left, pad.bottom, pad.right, pad.top)
     keepout = drawing.bbox().enlarged(KEEPOUT, KEEPOUT)
     if kind == "n":
-        keepout = _at_least(keepout, NWELL_WIDTH)
+        keepout = at_least(keepout, NWELL_WIDTH)
         drawing.box("nwell", keepout.left, keepout.bottom, keepout.right, keepout.top)
     shift = db.Vector(-keepout.left, -keepout.bottom)
     cell = drawing.emit(layout, name or f"{kind}tap", shift)
-    return Device(cell, f"{kind}tap", {"b": [_um(pad, shift)]}, _um(keepout, shift), {"kind": kind})
-
-
-def _at_least(box: db.Box, size: int) -> db.Box:
-    grow_x = max(0, -(-(size - box.width()) // (2 * STEP)) * STEP)
-    grow_y = max(0, -(-(size - box.height()) // (2 * STEP)) * STEP)
-    return box.enlarged(grow_x, grow_y)
+    return Device(cell, f"{kind}tap", {"b": [um(pad, shift)]}, um(keepout, shift), {"kind": kind})
 
 
 def ring_is_closed(cell: db.Cell, inner_box: db.DBox, layer: str = "tap") -> bool:
@@ -327,12 +263,12 @@ def pnp(layout: db.Layout, size: str = "W3p40L3p40", name: str | None = None) ->
     emitter = _nm(sizes[size][0], f"{PNP} emitter")
     if _nm(sizes[size][1], f"{PNP} emitter") != emitter:
         raise SizeError(f"{PNP}_{size} has no square emitter")
-    drawing = _Drawing()
+    drawing = Drawing()
 
     # emitter
     drawing.box("diff", 0, 0, emitter, emitter)
     drawing.box("psdm", -IMPLANT_ENC, -IMPLANT_ENC, emitter + IMPLANT_ENC, emitter + IMPLANT_ENC)
-    contacts = _row(LICON_DIFF_END, emitter - LICON_DIFF_END, LICON, LICON_SPACE)
+    contacts = fit_row(LICON_DIFF_END, emitter - LICON_DIFF_END, LICON, LICON_SPACE)
     for x in contacts:
         for y in contacts:
             drawing.box("licon1", x, y, x + LICON, y + LICON)
@@ -341,7 +277,7 @@ def pnp(layout: db.Layout, size: str = "W3p40L3p40", name: str | None = None) ->
     middle = emitter // 2
     bar = db.Box(0, middle - BAR // 2, emitter, middle + BAR // 2)
     drawing.box("met1", bar.left, bar.bottom, bar.right, bar.top)
-    for x in _row(max(low, M1_MCON_END), min(high, emitter - M1_MCON_END), MCON, MCON_SPACE):
+    for x in fit_row(max(low, M1_MCON_END), min(high, emitter - M1_MCON_END), MCON, MCON_SPACE):
         drawing.box("mcon", x, middle - MCON // 2, x + MCON, middle + MCON // 2)
 
     # base and collector rings
@@ -353,6 +289,6 @@ def pnp(layout: db.Layout, size: str = "W3p40L3p40", name: str | None = None) ->
     shift = db.Vector(-keepout.left, -keepout.bottom)
     model = f"{PNP}_{size}"
     cell = drawing.emit(layout, name or f"pnp_{size}", shift)
-    pins = {"e": [_um(bar, shift)], "b": [_um(pad, shift) for pad in base_pads],
-            "c": [_um(pad, shift) for pad in collector_pads]}
-    return Device(cell, model, pins, _um(keepout, shift), {"size": size})
+    pins = {"e": [um(bar, shift)], "b": [um(pad, shift) for pad in base_pads],
+            "c": [um(pad, shift) for pad in collector_pads]}
+    return Device(cell, model, pins, um(keepout, shift), {"size": size})

@@ -7,6 +7,9 @@ import klayout.db as db
 from dhora import kit
 from dhora.layout.device import GRID, Device
 from dhora.layout.devices import IMPLANT_ENC, KEEPOUT, tap_ring
+from dhora.layout.drawing import (BAR, DBU, LI_LICON_END, M1_MCON_END, M1_SPACE, MCON, MCON_SPACE, STEP, VIA1,
+                                  VIA1_END, VIA1_SPACE, Drawing, at_least, fit_row, tag, um)
+from dhora.layout.drawing import nm as grid_nm
 
 XHIGH = "sky130_fd_pr__res_xhigh_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -15,9 +18,6 @@ RES_PARAMETERS = "libs.tech/combined/continuous/parameters_res_nom.spice"
 FET_PARAMETERS = "libs.tech/combined/continuous/parameters_fet_tt.spice"
 FIXED_RESISTORS = "libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
 PCELLS = "libs.tech/magic/sky130A.tcl"
-
-DBU = 0.001
-STEP = round(GRID / DBU)
 
 # rule values in nm, from sky130A_mr.drc and the drc and cifinput sections of sky130A.tech
 
@@ -38,17 +38,6 @@ HEAD_CUT_SPACE = 520
 PSDM_ENC = 110
 NPC_ENC = 95
 URPM_ENC = 200
-
-# li1, mcon, met1, via1 and met2
-LI_LICON_END = 80  # li.5
-MCON = 170  # ct.1
-MCON_SPACE = 190  # ct.2
-M1_MCON_END = 60  # m1.5
-M1_SPACE = 140  # m1.2
-VIA1 = 150  # via.1a
-VIA1_SPACE = 170  # via.2
-VIA1_END = 85  # via.5a, m2.5
-BAR = max(VIA1 + 2 * VIA1_END, MCON + 2 * M1_MCON_END)
 
 # via2, met3, capm, via3 and met4
 VIA2 = 200  # via2.1a
@@ -210,13 +199,7 @@ def mim_limits() -> tuple[float, float, float, float]:
 
 # checks of sizes
 
-def _nm(value: float, what: str) -> int:
-    if not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise PassiveError(f"{what} {value!r} is not a number")
-    nm = round(value / DBU)
-    if abs(nm - value / DBU) > 1e-6 or nm % STEP:
-        raise PassiveError(f"{what} {value} um is not on the {GRID} um grid")
-    return nm
+_nm = functools.partial(grid_nm, error=PassiveError)
 
 
 def _xhigh_width(w: float) -> str:
@@ -237,64 +220,9 @@ def _xhigh_length(w: float, l: float) -> int:
     return length
 
 
-# drawing
-
-class _Drawing:
-    def __init__(self):
-        self.shapes = []
-
-    def box(self, layer: str, box: db.Box):
-        for value in (box.left, box.bottom, box.right, box.top):
-            assert value % STEP == 0, f"{layer} edge {value} nm is off grid"
-        assert not box.empty() and box.width() > 0 and box.height() > 0, f"{layer} box is empty"
-        self.shapes.append((layer, box))
-
-    def bbox(self, *layers: str) -> db.Box:
-        box = db.Box()
-        for layer, shape in self.shapes:
-            if not layers or layer in layers:
-                box += shape
-        return box
-
-    def emit(self, layout: db.Layout, name: str, shift: db.Vector) -> db.Cell:
-        if abs(layout.dbu - DBU) > 1e-12:
-            raise ValueError(f"layout dbu is {layout.dbu} um; the passive generators draw in {DBU} um")
-        cell = layout.create_cell(name)
-        indexes = {}
-        for layer, shape in self.shapes:
-            if layer not in indexes:
-                indexes[layer] = layout.layer(*kit.layer(layer))
-            cell.shapes(indexes[layer]).insert(shape.moved(shift))
-        return cell
-
-
-def _row(start: int, end: int, size: int, space: int) -> list[int]:
-    """Lower edges of as many items as fit in [start, end], centred on the grid."""
-    if end - start < size:
-        return []
-    count = (end - start - size) // (size + space) + 1
-    span = count * size + (count - 1) * space
-    first = start + (end - start - span) // 2 // STEP * STEP
-    return [first + n * (size + space) for n in range(count)]
-
-
-def _at_least(box: db.Box, size: int) -> db.Box:
-    grow_x = max(0, -(-(size - box.width()) // (2 * STEP)) * STEP)
-    grow_y = max(0, -(-(size - box.height()) // (2 * STEP)) * STEP)
-    return box.enlarged(grow_x, grow_y)
-
-
-def _um(box: db.Box, shift: db.Vector = db.Vector()) -> db.DBox:
-    return box.moved(shift).to_dtype(DBU)
-
-
-def _tag(value: float) -> str:
-    return f"{value:g}".replace(".", "p")
-
-
 # res_xhigh_po
 
-def _resistor(drawing: _Drawing, left: int, width: int, length: int) -> tuple[db.Box, db.Box]:
+def _resistor(drawing: Drawing, left: int, width: int, length: int) -> tuple[db.Box, db.Box]:
     """One vertical resistor, body from y = 0 to length; returns the li1 boxes of its heads.
 
     Each head's contact slots start at the body's edge, where Magic ends the poly.res marker,
@@ -304,26 +232,26 @@ def _resistor(drawing: _Drawing, left: int, width: int, length: int) -> tuple[db
     drawing.box("poly.res", db.Box(left, 0, left + width, length))
     heads = []
     for cut_bottom in (-HEAD_CUT_LENGTH, length):
-        for x in _row(left + HEAD_CUT_END, left + width - HEAD_CUT_END, HEAD_CUT, HEAD_CUT_SPACE):
+        for x in fit_row(left + HEAD_CUT_END, left + width - HEAD_CUT_END, HEAD_CUT, HEAD_CUT_SPACE):
             drawing.box("licon1", db.Box(x, cut_bottom, x + HEAD_CUT, cut_bottom + HEAD_CUT_LENGTH))
         heads.append(db.Box(left, cut_bottom - LI_LICON_END, left + width, cut_bottom + HEAD_CUT_LENGTH + LI_LICON_END))
     return heads[0], heads[1]
 
 
-def _pin(drawing: _Drawing, head: db.Box) -> db.Box:
+def _pin(drawing: Drawing, head: db.Box) -> db.Box:
     """mcon array and met1 over a head's li1; returns the met1 box."""
     drawing.box("met1", head)
-    for x in _row(head.left + M1_MCON_END, head.right - M1_MCON_END, MCON, MCON_SPACE):
-        for y in _row(head.bottom + M1_MCON_END, head.top - M1_MCON_END, MCON, MCON_SPACE):
+    for x in fit_row(head.left + M1_MCON_END, head.right - M1_MCON_END, MCON, MCON_SPACE):
+        for y in fit_row(head.bottom + M1_MCON_END, head.top - M1_MCON_END, MCON, MCON_SPACE):
             drawing.box("mcon", db.Box(x, y, x + MCON, y + MCON))
     return head
 
 
-def _implants(drawing: _Drawing) -> db.Box:
+def _implants(drawing: Drawing) -> db.Box:
     """psdm, npc and urpm over all resistors of the drawing; returns the keep-out."""
     poly = drawing.bbox("poly")
     psdm = poly.enlarged(PSDM_ENC, PSDM_ENC)
-    urpm = _at_least(poly.enlarged(URPM_ENC, URPM_ENC), URPM_WIDTH)
+    urpm = at_least(poly.enlarged(URPM_ENC, URPM_ENC), URPM_WIDTH)
     drawing.box("psdm", psdm)
     drawing.box("npc", poly.enlarged(NPC_ENC, NPC_ENC))
     drawing.box("urpm", urpm)
@@ -348,15 +276,15 @@ def res_xhigh_po(layout: db.Layout, w: float, l: float, name: str | None = None)
     """
     model = _xhigh_width(w)
     width, length = _nm(w, f"{model} width"), _xhigh_length(w, l)
-    drawing = _Drawing()
+    drawing = Drawing()
     bottom, top = _resistor(drawing, 0, width, length)
     for head in (bottom, top):
         drawing.box("li1", head)
     pins = {"r0": _pin(drawing, bottom), "r1": _pin(drawing, top)}
     keepout = _implants(drawing)
     shift = db.Vector(-keepout.left, -keepout.bottom)
-    cell = drawing.emit(layout, name or f"xres_{_tag(w)}_l{_tag(l)}", shift)
-    return Device(cell, model, {pin: [_um(box, shift)] for pin, box in pins.items()}, _um(keepout, shift),
+    cell = drawing.emit(layout, name or f"xres_{tag(w)}_l{tag(l)}", shift)
+    return Device(cell, model, {pin: [um(box, shift)] for pin, box in pins.items()}, um(keepout, shift),
                   {"w": w, "l": l, "resistance": xhigh_resistance(w, l)})
 
 
@@ -376,7 +304,7 @@ def res_series(layout: db.Layout, w: float, l_total: float, segments: int, name:
     l = round(total // segments * DBU, 6)
     width, length = _nm(w, f"{model} width"), _xhigh_length(w, l)
     pitch = _pitch(width, space)
-    drawing = _Drawing()
+    drawing = Drawing()
     heads = [_resistor(drawing, n * pitch, width, length) for n in range(segments)]
 
     # joins alternate between the top and bottom heads
@@ -390,8 +318,8 @@ def res_series(layout: db.Layout, w: float, l_total: float, segments: int, name:
     pins = {"r0": _pin(drawing, first), "r1": _pin(drawing, last)}
     keepout = _implants(drawing)
     shift = db.Vector(-keepout.left, -keepout.bottom)
-    cell = drawing.emit(layout, name or f"xres_{_tag(w)}_l{_tag(l_total)}_s{segments}", shift)
-    return Device(cell, model, {pin: [_um(box, shift)] for pin, box in pins.items()}, _um(keepout, shift),
+    cell = drawing.emit(layout, name or f"xres_{tag(w)}_l{tag(l_total)}_s{segments}", shift)
+    return Device(cell, model, {pin: [um(box, shift)] for pin, box in pins.items()}, um(keepout, shift),
                   {"w": w, "l": l_total, "segments": segments, "segment_l": l,
                    "resistance": segments * xhigh_resistance(w, l)})
 
@@ -413,7 +341,7 @@ def res_array(layout: db.Layout, w: float, l: float, pattern: str, name: str | N
         raise PassiveError(f"{model} array: tie_dummies needs the ring and at least one dummy")
     width, length = _nm(w, f"{model} width"), _xhigh_length(w, l)
     pitch = _pitch(width, space)
-    drawing = _Drawing()
+    drawing = Drawing()
     pins = {}
     dummies = []
     for n, letter in enumerate(pattern):
@@ -440,9 +368,9 @@ def res_array(layout: db.Layout, w: float, l: float, pattern: str, name: str | N
 
     keepout = _implants(drawing)
     shift = db.Vector(-keepout.left, -keepout.bottom)
-    cell = drawing.emit(layout, name or f"xres_{_tag(w)}_l{_tag(l)}_{pattern}", shift)
-    pins = {pin: [_um(box, shift)] for pin, box in pins.items()}
-    keepout = _um(keepout, shift)
+    cell = drawing.emit(layout, name or f"xres_{tag(w)}_l{tag(l)}_{pattern}", shift)
+    pins = {pin: [um(box, shift)] for pin, box in pins.items()}
+    keepout = um(keepout, shift)
     params = {"w": w, "l": l, "pattern": pattern, "pitch": pitch * DBU,
               "units": {n: letter for n, letter in enumerate(pattern)},
               "resistance": xhigh_resistance(w, l), "ring": None}
@@ -478,10 +406,10 @@ def _mim_size(w: float, l: float) -> tuple[int, int]:
     return width, length
 
 
-def _via_row(drawing: _Drawing, left: int, right: int, middle: int, layers: tuple[str, ...]):
+def _via_row(drawing: Drawing, left: int, right: int, middle: int, layers: tuple[str, ...]):
     """Stacked vias along a bar, centred on one another and on the bar's middle line."""
     size = {"via": VIA1, "via2": VIA2, "via3": VIA3}
-    for x in _row(left + VIA3_END, right - VIA3_END, VIA3, VIA_PITCH - VIA3):
+    for x in fit_row(left + VIA3_END, right - VIA3_END, VIA3, VIA_PITCH - VIA3):
         centre = x + VIA3 // 2
         for layer in layers:
             half = size[layer] // 2
@@ -501,7 +429,7 @@ def mim_array(layout: db.Layout, w: float, l: float, rows: int, cols: int, name:
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
             raise PassiveError(f"{MIM} array needs a whole number of {what} of at least 1, not {count!r}")
     width, length = _mim_size(w, l)
-    drawing = _Drawing()
+    drawing = Drawing()
 
     # top plates and their via3
     for row in range(rows):
@@ -509,8 +437,8 @@ def mim_array(layout: db.Layout, w: float, l: float, rows: int, cols: int, name:
             capm = db.Box(0, 0, width, length).moved(col * (width + CAPM_SPACE), row * (length + CAPM_SPACE))
             drawing.box("capm", capm)
             inner = capm.enlarged(-CAPM_VIA3_ENC, -CAPM_VIA3_ENC)
-            for x in _row(inner.left, inner.right, VIA3, VIA3_SPACE):
-                for y in _row(inner.bottom, inner.top, VIA3, VIA3_SPACE):
+            for x in fit_row(inner.left, inner.right, VIA3, VIA3_SPACE):
+                for y in fit_row(inner.bottom, inner.top, VIA3, VIA3_SPACE):
                     drawing.box("via3", db.Box(x, y, x + VIA3, y + VIA3))
     capms = drawing.bbox("capm")
     plate = capms.enlarged(CAPM_M3_ENC, CAPM_M3_ENC)
@@ -539,14 +467,14 @@ def mim_array(layout: db.Layout, w: float, l: float, rows: int, cols: int, name:
 
     keepout = drawing.bbox().enlarged(MIM_MARGIN, MIM_MARGIN)
     shift = db.Vector(-keepout.left, -keepout.bottom)
-    cell = drawing.emit(layout, name or f"mim_{_tag(w)}x{_tag(l)}_{rows}x{cols}", shift)
-    pins = {"c0": [_um(c0, shift)], "c1": [_um(c1, shift)]}
-    return Device(cell, MIM, pins, _um(keepout, shift),
+    cell = drawing.emit(layout, name or f"mim_{tag(w)}x{tag(l)}_{rows}x{cols}", shift)
+    pins = {"c0": [um(c0, shift)], "c1": [um(c1, shift)]}
+    return Device(cell, MIM, pins, um(keepout, shift),
                   {"w": w, "l": l, "rows": rows, "cols": cols, "area": rows * cols * w * l,
                    "layers": ("met1", "via", "met2", "via2", "met3", "capm", "via3", "met4"),
-                   "met2": [_um(bottom_row, shift), _um(top_row, shift)]})
+                   "met2": [um(bottom_row, shift), um(top_row, shift)]})
 
 
 def mim(layout: db.Layout, w: float, l: float, name: str | None = None) -> Device:
     """One cap_mim_m3_1 of W w and L l (um): top plate 'c0', bottom plate 'c1' (see mim_array)."""
-    return mim_array(layout, w, l, 1, 1, name=name or f"mim_{_tag(w)}x{_tag(l)}")
+    return mim_array(layout, w, l, 1, 1, name=name or f"mim_{tag(w)}x{tag(l)}")
