@@ -8,13 +8,6 @@ from dhora.layout.drawing import VIA1_END
 UPPER = ["via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
 
 
-@pytest.fixture
-def layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
 def region(cell, name):
     index = cell.layout().find_layer(*kit.layer(name))
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()

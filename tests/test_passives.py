@@ -12,13 +12,6 @@ from dhora.layout.passives import PassiveError
 UPPER_METALS = ("met2", "via", "met3", "via2", "met4", "via3", "met5", "via4", "capm")
 
 
-@pytest.fixture
-def layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
 def boxes(cell, layer):
     layout = cell.layout()
     index = layout.find_layer(*kit.layer(layer))

@@ -20,13 +20,6 @@ def device(layout, name, width=1.8, height=1.4):
     return Device(cell, "stub", {"g": [gate], "d": [drain]}, db.DBox(0, 0, width, height))
 
 
-@pytest.fixture
-def layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
 def on_grid(value):
     return abs(round(value / GRID) * GRID - value) < 1e-9
 

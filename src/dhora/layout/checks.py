@@ -132,17 +132,25 @@ def find_units(layout, top):
     return found
 
 
-def check_centroids(gds_path, groups, top=None):
-    """Fails a group whose members' centroids differ by more than one grid step in x or y."""
+NO_UNIT = "no unit of this group in the layout"
+
+
+def _placed_groups(gds_path, groups, top):
+    """The layout, its top cell and (group, spec, units) for every group asked for."""
     groups = read_groups(groups)
     layout, top = read_layout(gds_path, top)
     units = find_units(layout, top)
+    return layout, top, [(name, spec, units.get(name, [])) for name, spec in groups.items()]
+
+
+def check_centroids(gds_path, groups, top=None):
+    """Fails a group whose members' centroids differ by more than one grid step in x or y."""
+    layout, top, found = _placed_groups(gds_path, groups, top)
     findings = []
-    for name, spec in groups.items():
+    for name, spec, placed in found:
         members = spec["members"]
-        placed = units.get(name, [])
         if not placed:
-            findings.append(Finding("centroid", name, False, "no unit of this group in the layout"))
+            findings.append(Finding("centroid", name, False, NO_UNIT))
             continue
         strangers = sorted({u.member for u in placed} - set(members) - {DUMMY})
         if strangers:
@@ -171,16 +179,13 @@ def check_centroids(gds_path, groups, top=None):
 
 def check_guard_rings(gds_path, groups, top=None):
     """Fails a group whose units (dummies included) are not all inside one closed loop of tap."""
-    groups = read_groups(groups)
-    layout, top = read_layout(gds_path, top)
-    units = find_units(layout, top)
+    layout, top, found = _placed_groups(gds_path, groups, top)
     findings = []
-    for name, spec in groups.items():
+    for name, spec, placed in found:
         if not spec["guard_ring"]:
             continue
-        placed = units.get(name, [])
         if not placed:
-            findings.append(Finding("guard_ring", name, False, "no unit of this group in the layout"))
+            findings.append(Finding("guard_ring", name, False, NO_UNIT))
             continue
         bare = sorted({u.member for u in placed if u.core.empty()})
         if bare:

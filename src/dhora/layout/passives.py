@@ -276,16 +276,8 @@ def res_xhigh_po(layout: db.Layout, w: float, l: float, name: str | None = None)
     """
     model = _xhigh_width(w)
     width, length = _nm(w, f"{model} width"), _xhigh_length(w, l)
-    drawing = Drawing()
-    bottom, top = _resistor(drawing, 0, width, length)
-    for head in (bottom, top):
-        drawing.box("li1", head)
-    pins = {"r0": _pin(drawing, bottom), "r1": _pin(drawing, top)}
-    keepout = _implants(drawing)
-    shift = db.Vector(-keepout.left, -keepout.bottom)
-    cell = drawing.emit(layout, name or f"xres_{tag(w)}_l{tag(l)}", shift)
-    return Device(cell, model, {pin: [um(box, shift)] for pin, box in pins.items()}, um(keepout, shift),
-                  {"w": w, "l": l, "resistance": xhigh_resistance(w, l)})
+    cell, pins, keepout = _meander(layout, width, length, 1, _pitch(width, UNIT_SPACE * DBU), name or f"xres_{tag(w)}_l{tag(l)}")
+    return Device(cell, model, pins, keepout, {"w": w, "l": l, "resistance": xhigh_resistance(w, l)})
 
 
 def res_series(layout: db.Layout, w: float, l_total: float, segments: int, name: str | None = None,
@@ -303,7 +295,19 @@ def res_series(layout: db.Layout, w: float, l_total: float, segments: int, name:
         raise PassiveError(f"{model}: {l_total} um in {segments} segments is off the {GRID} um grid")
     l = round(total // segments * DBU, 6)
     width, length = _nm(w, f"{model} width"), _xhigh_length(w, l)
-    pitch = _pitch(width, space)
+    cell, pins, keepout = _meander(layout, width, length, segments, _pitch(width, space),
+                                   name or f"xres_{tag(w)}_l{tag(l_total)}_s{segments}")
+    return Device(cell, model, pins, keepout,
+                  {"w": w, "l": l_total, "segments": segments, "segment_l": l,
+                   "resistance": segments * xhigh_resistance(w, l)})
+
+
+def _meander(layout, width, length, segments, pitch, name):
+    """Equal resistors side by side at pitch (nm), joined head to head on li1.
+
+    Returns the cell, pins 'r0' (first segment, below) and 'r1' (last segment) and the
+    keep-out, in um with the keep-out's lower left corner at the origin.
+    """
     drawing = Drawing()
     heads = [_resistor(drawing, n * pitch, width, length) for n in range(segments)]
 
@@ -318,10 +322,8 @@ def res_series(layout: db.Layout, w: float, l_total: float, segments: int, name:
     pins = {"r0": _pin(drawing, first), "r1": _pin(drawing, last)}
     keepout = _implants(drawing)
     shift = db.Vector(-keepout.left, -keepout.bottom)
-    cell = drawing.emit(layout, name or f"xres_{tag(w)}_l{tag(l_total)}_s{segments}", shift)
-    return Device(cell, model, {pin: [um(box, shift)] for pin, box in pins.items()}, um(keepout, shift),
-                  {"w": w, "l": l_total, "segments": segments, "segment_l": l,
-                   "resistance": segments * xhigh_resistance(w, l)})
+    cell = drawing.emit(layout, name, shift)
+    return cell, {pin: [um(box, shift)] for pin, box in pins.items()}, um(keepout, shift)
 
 
 def res_array(layout: db.Layout, w: float, l: float, pattern: str, name: str | None = None,
