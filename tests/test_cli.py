@@ -33,8 +33,6 @@ def test_installed_command():
 
 
 @pytest.mark.parametrize("argv", [
-    ["lut", "build", "--devices", "nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt",
-     "--corners", "tt,ss,ff,sf,fs", "--temps", "-40,27,85"],
     ["size", "ldo", "specs/bias_ldo.toml"],
     ["size", "mixer", "specs/ring_mixer.toml"],
     ["views", "ldo"],

@@ -135,3 +135,138 @@ def test_parse_repeated_figure():
     assert parse_figures("vout = 1.0\nvout = 1.0\n") == {"vout": 1.0}
     with pytest.raises(NgspiceError, match="printed twice"):
         parse_figures("vout = 1.0\nvout = 1.1\n")
+
+
+# binary raw files
+
+SWEEP = """\
+* divider swept
+v1 in 0 0
+r1 in mid 3k
+r2 mid 0 1k
+.control
+save v(mid) i(v1)
+set filetype=binary
+dc v1 0 1 0.25
+write sweep.raw
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def raw_file(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("raw")
+    ngspice.run(SWEEP, folder)
+    return (folder / "sweep.raw").read_bytes()
+
+
+def _header(names, points=2, flags="real"):
+    lines = ["Title: * made here", "Date: today", "Plotname: DC transfer characteristic", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    return ("\n".join(lines) + "\nBinary:\n").encode()
+
+
+def test_read_raw(tmp_path, raw_file):
+    path = tmp_path / "sweep.raw"
+    path.write_bytes(raw_file)
+    raw = ngspice.read_raw(path)
+    assert raw.plot == "DC transfer characteristic"
+    assert raw.data.shape == (5, len(raw.names))
+    assert list(raw["v(mid)"]) == pytest.approx([0, 0.0625, 0.125, 0.1875, 0.25])
+    assert list(raw["i(v1)"]) == pytest.approx([-v / 4000 for v in (0, 0.25, 0.5, 0.75, 1.0)])
+    with pytest.raises(NgspiceError, match="v\\(out\\) is not in the raw file"):
+        raw["v(out)"]
+
+
+def test_read_raw_names_device_values(tmp_path):
+    import numpy as np
+
+    path = tmp_path / "device.raw"
+    path.write_bytes(_header(["v(v-sweep)", "i(@m.x1.mn[id])", "v(@m.x1.mn[vth])"]) + np.zeros(6).tobytes())
+    assert ngspice.read_raw(path).names == ["v(v-sweep)", "@m.x1.mn[id]", "@m.x1.mn[vth]"]
+
+
+@pytest.mark.parametrize("cut", [1, 8, 100])
+def test_read_raw_cut_short(tmp_path, raw_file, cut):
+    path = tmp_path / "cut.raw"
+    path.write_bytes(raw_file[:-cut])
+    with pytest.raises(NgspiceError, match="cut short"):
+        ngspice.read_raw(path)
+
+
+def test_read_raw_with_a_second_plot(tmp_path, raw_file):
+    path = tmp_path / "two.raw"
+    path.write_bytes(raw_file + raw_file)
+    with pytest.raises(NgspiceError, match="second plot"):
+        ngspice.read_raw(path)
+
+
+def test_read_raw_missing(tmp_path):
+    with pytest.raises(NgspiceError, match="is missing"):
+        ngspice.read_raw(tmp_path / "none.raw")
+
+
+def test_read_raw_text_file(tmp_path):
+    path = tmp_path / "ascii.raw"
+    path.write_text("Title: x\nPlotname: y\nFlags: real\nNo. Variables: 1\nNo. Points: 1\nVariables:\n"
+                    "\t0\tv(a)\tvoltage\nValues:\n0\t1.0\n")
+    with pytest.raises(NgspiceError, match="no 'Binary:' section"):
+        ngspice.read_raw(path)
+
+
+def test_read_raw_complex_plot(tmp_path):
+    path = tmp_path / "ac.raw"
+    path.write_bytes(_header(["frequency"], points=1, flags="complex") + bytes(16))
+    with pytest.raises(NgspiceError, match="only a real unpadded plot"):
+        ngspice.read_raw(path)
+
+
+def test_read_raw_wrong_variable_count(tmp_path):
+    header = _header(["v(a)", "v(b)"]).replace(b"No. Variables: 2", b"No. Variables: 3")
+    path = tmp_path / "count.raw"
+    path.write_bytes(header + bytes(48))
+    with pytest.raises(NgspiceError, match="2 variables listed, the header says 3"):
+        ngspice.read_raw(path)
+
+
+def test_read_raw_repeated_variable(tmp_path):
+    path = tmp_path / "twice.raw"
+    path.write_bytes(_header(["v(a)", "v(a)"]) + bytes(32))
+    with pytest.raises(NgspiceError, match="listed twice"):
+        ngspice.read_raw(path)
+
+
+def test_read_raw_unknown_header_line(tmp_path):
+    path = tmp_path / "odd.raw"
+    path.write_bytes(_header(["v(a)"]).replace(b"Date: today", b"Mood: fine") + bytes(16))
+    with pytest.raises(NgspiceError, match="'Mood: fine' is not understood"):
+        ngspice.read_raw(path)
+
+
+def test_read_raw_garbled_point_count(tmp_path):
+    path = tmp_path / "points.raw"
+    path.write_bytes(_header(["v(a)"]).replace(b"No. Points: 2", b"No. Points: two") + bytes(16))
+    with pytest.raises(NgspiceError, match="not a number"):
+        ngspice.read_raw(path)
+
+
+def test_read_raw_not_finite(tmp_path):
+    import numpy as np
+
+    path = tmp_path / "nan.raw"
+    path.write_bytes(_header(["v(a)"]) + np.array([1.0, np.nan]).tobytes())
+    with pytest.raises(NgspiceError, match="not finite"):
+        ngspice.read_raw(path)
+
+
+def test_version():
+    assert ngspice.version().startswith("ngspice-")
+
+
+def test_execute_reports_lines(tmp_path):
+    seen = []
+    log = ngspice.execute(DIVIDER, tmp_path / "lines", seen.append)
+    assert "".join(seen) == log
+    assert any(line.startswith("v(mid) = ") for line in seen)

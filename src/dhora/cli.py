@@ -18,6 +18,25 @@ def _pending(step: str) -> int:
     return 2
 
 
+def _lut_build(arguments: argparse.Namespace) -> int:
+    from dhora import lut
+
+    try:
+        written = lut.build(arguments.devices, arguments.corners, arguments.temps,
+                            lengths=arguments.lengths, out=arguments.out, jobs=arguments.jobs,
+                            progress=lut.terminal_progress)
+    except lut.LutError as error:
+        if sys.stderr.isatty():
+            print(file=sys.stderr)
+        print(f"dhora lut build: {error}", file=sys.stderr)
+        return 1
+    if sys.stderr.isatty():
+        print(file=sys.stderr)
+    for path in written.values():
+        print(path)
+    return 0
+
+
 def _layout(arguments: argparse.Namespace) -> int:
     try:
         from dhora.layout import blocks
@@ -79,7 +98,10 @@ def _parser() -> argparse.ArgumentParser:
     build.add_argument("--devices", required=True, help="comma-separated, e.g. nfet_01v8_lvt,pfet_01v8_lvt")
     build.add_argument("--corners", required=True, help="comma-separated, e.g. tt,ss,ff,sf,fs")
     build.add_argument("--temps", required=True, help="comma-separated degrees C, e.g. -40,27,85")
-    build.set_defaults(handler=lambda arguments: _pending("lut build"))
+    build.add_argument("--lengths", help="comma-separated L in um (default: a grid per device inside its model bins)")
+    build.add_argument("--out", default="build/lut", help="folder of the tables (default build/lut)")
+    build.add_argument("--jobs", type=int, default=1, help="corners run side by side (default 1)")
+    build.set_defaults(handler=_lut_build)
 
     size = commands.add_parser("size", help="gm/ID sizing of a block from its specification")
     size.add_argument("block", choices=["ldo", "mixer"])

@@ -11,6 +11,12 @@ from dhora.layout.drawing import nm as grid_nm
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 PNP = "sky130_fd_pr__pnp_05v5"
+NVT = "sky130_fd_pr__nfet_03v3_nvt"
+
+# Width of one finger of a sized device, in um. The gm/ID tables are swept at exactly this
+# width, so a sized device is a whole number of table devices. The native device takes
+# 3 um to stay off its models' bin edge at 4 um.
+FINGER_WIDTH = {NFET: 4.0, PFET: 4.0, NVT: 3.0}
 
 # rule values in nm, from sky130A_mr.drc and the drc section of sky130A.tech
 

@@ -20,25 +20,30 @@ python3 -m pip install -e '.[test]' && make test
 
 | Command | Action |
 | --- | --- |
-| `make` | Builds every netlist and layout from source (now `build/gds/bias_ref.gds`) and runs the layout check on it |
+| `make` | Builds the gm/ID tables (`build/lut/`), every netlist and layout from source (now `build/gds/bias_ref.gds`) and runs the layout check on it |
+| `make tables` | Builds the gm/ID tables alone, with `--jobs` set to the machine's core count (`JOBS=N` sets it) |
 | `make test` | Runs the test suite (`python3 -m pytest -q`) |
 | `make signoff` | Runs `signoff run signoff/bias_ldo.toml` on what was built |
 | `make clean` | Removes the built layouts, tables and sign-off runs |
+| `dhora lut build --devices ... --corners ... --temps ...` | gm/ID tables from the kit's models, one ngspice process per corner, into `build/lut/DEVICE.npz`; `--lengths` (um) replaces the default L grid, `--out` sets the folder and `--jobs` the corners run side by side (doc/lut.rst) |
 | `dhora layout NAME` | Draws a block into `build/gds/` (`ref` gives `bias_ref.gds`) |
 | `dhora check NAME` | Centroid and guard ring check of the matched groups in a drawn block |
 | `dhora figures NAME` | Writes the figures page of a block (`doc/bias_ref_figures.rst`) from the last sign-off run |
 | `dhora verify NAME` | Runs `signoff run signoff/bias_ldo.toml` for `ref`, `bias_ref`, `ldo` or `bias_ldo`, with its output and exit code |
-| `dhora lut build --devices ... --corners ... --temps ...` | gm/ID tables from the kit's models (not built yet) |
 | `dhora size ldo\|mixer SPEC` | gm/ID sizing of a block (not built yet) |
 | `dhora views NAME` | Symbol, LEF, Verilog-A model and datasheet (not built yet) |
 
 A step that is not built yet prints one line on stderr and exits with 2. Its row is listed in `signoff/pending`.
+
+The same steps are Python calls. The tables are built with `Lut.build(devices, corners, temps)` and read with `Lut.load("nfet_01v8_lvt")` from `dhora.lut`, and looked up with `lookup()` at a bias point or `lookup_gmid()` at an inversion level. `export_mat()` writes one corner and temperature in the gm/ID starter kit's .mat layout, which pygmid opens.
 
 ## Tools
 
 | Tool | Use |
 | --- | --- |
 | ngspice | Every simulation, in batch mode with one thread a run |
+| numpy, scipy | Tables and raw files; scipy writes the .mat export |
+| pygmid | Test only: the round trip of the .mat export (installed from PyPI by `.[test]`) |
 | magic | Parasitic extraction, run by signoff |
 | netgen | LVS, run by signoff |
 | klayout | Layout generation (`klayout.db`) and the kit's DRC deck |
