@@ -66,7 +66,7 @@ Review of the architecture
      - A doubled W scaling in the lookup is hidden where a mirror forces the current of a device in weak inversion. ID is unchanged and gm moves by only about 7 %, so a 10 % agreement test may not trip.
      - medium
      - The agreement test compares gm, ID and Vdsat of every sized device. It includes devices above an inversion coefficient of 0.2 (pass device, mirror loads) and a voltage-driven test point.
-     - Fault doubled_w_scaling (lookup tables and sizing, later part).
+     - The width of the gm/ID tables is held by test_table_agrees_with_an_operating_point (tests/test_lut_build.py), which compares the current per um with an operating point of a device of the layout's finger width. The fault doubled_w_scaling comes with the agreement test of the sizing (later part).
    * - DR11
      - With only 1.0 V and 0.5 V at hand, source-follower buffers draw 3.1 to 5.0 mA with their gates at 1.0 V (rail_current fails) or 0.5 uA to 0.11 mA with their gates at 0.5 V. Switches at VSB 0.5 V need VGS of 0.55 to 0.67 V, while 5 dBm into a 50 Ω LO termination peaks at 0.56 V.
      - medium

@@ -10,11 +10,11 @@ The gm/ID tables hold the operating point of one finger of every device that DHO
 Build
 -----
 
-Each corner is one ngspice process, which loads the models once. Its netlist holds one instance of every device at every L and every VSB of the grid, each with its own bulk source. The drains share one source and the gates another, and one two-dimensional DC sweep (VGS inside, VDS outside) measures every instance at once. ``option temp`` steps the temperatures inside the same process, and each temperature is written as a binary raw file, which is read with numpy. A pfet is swept in its own polarity through two inverting controlled sources on the shared gate and drain, so its gate and drain go negative and its bulk positive. The native device's gate is offset by -0.3 V through a controlled source of its own.
+Each corner is one ngspice process, which loads the models once. Its netlist holds one instance of every device at every L and every VSB of the grid, each with its own bulk source. The drains share one source and the gates another, and one two-dimensional DC sweep (VGS inside, VDS outside) measures every instance at once. ``option temp`` steps the temperatures inside the same process, and each temperature is written as a binary raw file, which is read with numpy. Every drain sits 1 nV above the swept VDS. At exactly 0 V the solver leaves a residue of either sign, and BSIM4 then exchanges source and drain. Without the offset, a run of the benchmark below (``python3 -m dhora.bench_lut --jobs 2`` on 2026-12-23) found cgs at VDS = 0 up to 3 % apart between decks that held different sets of devices. A pfet is swept in its own polarity through two inverting controlled sources on the shared gate and drain, so its gate and drain go negative and its bulk positive. The native device's gate is offset by -0.3 V through a controlled source of its own.
 
 Corners run side by side up to ``--jobs`` (default 1; ``make`` passes the machine's core count). Every ngspice run is one thread in its own folder, ``build/lut/runs/CORNER``, which keeps the deck and the log. The raw files are deleted once read. A progress line on standard error counts the temperature sweeps as they finish.
 
-Before any run, every device, corner, temperature and size is checked against the kit. An unknown device, an unknown corner, an empty list, a repeated value, an L off the 5 nm layout grid, or an L or W for which the model file has no bin is refused with a message that names the device, the size and the kit's bin range. A table is written only after every corner has run and been read back. A failed ngspice run, a raw file that is cut short or garbled, a sweep whose axes are not the grid, or a device whose current, gm or gate capacitance is not positive at the strongest bias stops the build, and no table is left behind (``tests/test_lut_build.py``).
+Before any run, every device, corner, temperature and size is checked against the kit. An unknown device, an unknown corner, an empty list, a repeated value, an L off the 5 nm layout grid, or an L or W for which the model file has no bin is refused with a message that names the device, the size and the kit's bin range. A table is written only after every corner has run and been read back. A failed ngspice run, a raw file that is cut short or garbled, a sweep whose axes are not the grid, or a device whose current, gm or gate capacitance is not positive at the strongest bias stops the build. No table is then written, and the tables of an earlier build are left as they were (``tests/test_lut_build.py``).
 
 Grid
 ----

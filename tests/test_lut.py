@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -414,3 +415,9 @@ def test_bad_jobs_fail(tmp_path):
         with pytest.raises(LutError, match="jobs"):
             lut.build(["nfet_01v8_lvt"], ["tt"], [27], out=tmp_path, jobs=jobs)
 
+
+
+def test_plan_keeps_one_card_a_length():
+    plans, _, _, _ = lut.plan(["nfet_01v8_lvt"], ["tt"], [27], lengths=[0.5, 1.0])
+    with pytest.raises(LutError, match="2 model cards for 1 lengths"):
+        dataclasses.replace(plans[0], lengths=(0.5,))

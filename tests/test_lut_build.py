@@ -201,6 +201,31 @@ def test_bad_input_starts_no_run(tmp_path, arguments, message):
     assert not out.exists()
 
 
+def test_missing_model_file_starts_no_run(tmp_path, monkeypatch):
+    (tmp_path / "kit" / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    out = tmp_path / "out"
+    with pytest.raises(LutError, match="sky130.lib.spice is missing"):
+        lut.build(["nfet_01v8_lvt"], ["tt"], [27], out=out)
+    assert not out.exists()
+
+
+def test_failed_build_leaves_an_earlier_table_as_it_was(built, tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    out.mkdir()
+    earlier = out / "nfet_01v8_lvt.npz"
+    earlier.write_bytes((built[0] / "nfet_01v8_lvt.npz").read_bytes())
+    _fake_ngspice(tmp_path / "bin", """\
+if sys.argv[1] == "-v":
+    sys.exit(subprocess.call([REAL, "-v"]))
+sys.exit(3)
+""", monkeypatch)
+    with pytest.raises(LutError, match="exited with 3"):
+        lut.build(["nfet_01v8_lvt"], ["tt"], [27], lengths=[0.5], out=out)
+    assert earlier.read_bytes() == (built[0] / "nfet_01v8_lvt.npz").read_bytes()
+    assert not list(out.glob(".*partial"))
+
+
 # command line
 
 def test_command_line_build(tmp_path, capsys):

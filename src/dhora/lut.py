@@ -1,3 +1,4 @@
+import functools
 import json
 import math
 import os
@@ -88,6 +89,10 @@ class Plan:
     lengths: tuple[float, ...]
     vsb: tuple[float, ...]
     cards: tuple[str, ...]
+
+    def __post_init__(self):
+        if len(self.cards) != len(self.lengths):
+            raise LutError(f"{self.model}: {len(self.cards)} model cards for {len(self.lengths)} lengths")
 
     def instances(self, index: int):
         for l_index, length in enumerate(self.lengths):
@@ -188,13 +193,17 @@ def plan(devices, corners, temps, lengths=None, vsb=None, kit_name: str | None =
 # deck
 
 def deck(plans: list[Plan], corner: str, temps: tuple[float, ...], library: Path, grid: Grid) -> str:
+    # Every drain sits 1 nV above the swept VDS. At exactly 0 V the solver leaves a residue of
+    # either sign, and BSIM4 then exchanges source and drain, so cgs and cgd at VDS = 0 would
+    # depend on which other devices share the deck.
     lines = [f"* dhora lut: {', '.join(p.device for p in plans)} at {corner}",
              f".lib {library} {corner}",
              "vgs g 0 0",
-             "vds d 0 0",
+             "vds ds 0 0",
+             "vdo d ds 1n",
              "egp gp 0 g 0 -1",
              "edp dp 0 d 0 -1"]
-    saves = ["v(g)", "v(d)"]
+    saves = ["v(g)", "v(ds)"]
     for index, item in enumerate(plans):
         gate, drain = ("gp", "dp") if item.sweep.polarity < 0 else ("g", "d")
         if item.sweep.vgs_start:
@@ -226,7 +235,7 @@ def read_sweep(path: Path, plans: list[Plan], grid: Grid) -> dict[str, dict[str,
     if raw.data.shape[0] != vgs.size * vds.size:
         raise LutError(f"{path}: {raw.data.shape[0]} points where the sweep has {vgs.size} x {vds.size}")
     gate = raw["v(g)"].reshape(vds.size, vgs.size)
-    drain = raw["v(d)"].reshape(vds.size, vgs.size)
+    drain = raw["v(ds)"].reshape(vds.size, vgs.size)
     if not (np.allclose(gate, vgs[None, :], atol=1e-9) and np.allclose(drain, vds[:, None], atol=1e-9)):
         raise LutError(f"{path}: the gate and drain sweeps are not the grid's VGS (inner) and VDS (outer)")
 
@@ -274,6 +283,19 @@ def _run_corner(plans, corner, temps, library, grid, folder: Path, report: Calla
                           for q in QUANTITIES} for item in plans}
 
 
+def in_parallel(tasks: list[Callable[[], object]], jobs: int) -> list:
+    """Results of the tasks, up to jobs at a time; the first task to fail stops the rest."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        finished, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        failed = [future for future in finished if future.exception() is not None]
+        if failed:
+            for future in futures:
+                future.cancel()
+            raise failed[0].exception()
+        return [future.result() for future in futures]
+
+
 class _Progress:
     def __init__(self, total: int, progress: Callable[[str], None] | None):
         self.total, self.count, self.start = total, 0, time.monotonic()
@@ -308,18 +330,9 @@ def build(devices, corners, temps, lengths=None, out=DEFAULT_OUT, jobs: int = 1,
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     counter = _Progress(len(corners) * len(temps), progress)
-    results = {}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(_run_corner, plans, corner, temps, library, grid,
-                               out / "runs" / corner, counter): corner for corner in corners}
-        finished, _ = wait(futures, return_when=FIRST_EXCEPTION)
-        failed = [f for f in finished if f.exception() is not None]
-        if failed:
-            for future in futures:
-                future.cancel()
-            raise failed[0].exception()
-        for future, corner in futures.items():
-            results[corner] = future.result()
+    runs = [functools.partial(_run_corner, plans, corner, temps, library, grid, out / "runs" / corner, counter)
+            for corner in corners]
+    results = dict(zip(corners, in_parallel(runs, jobs)))
 
     written, temporary = {}, []
     try:
