@@ -23,7 +23,7 @@ POINTS = {
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("lut")
     messages = []
-    written = lut.build(DEVICES, ["tt"], [27], lengths=[0.6, 0.7], out=out, jobs=2, progress=messages.append)
+    written = Lut.build(DEVICES, ["tt"], [27], lengths=[0.6, 0.7], out=out, jobs=2, progress=messages.append)
     return out, written, messages
 
 

@@ -334,12 +334,11 @@ def build(devices, corners, temps, lengths=None, out=DEFAULT_OUT, jobs: int = 1,
             for corner in corners]
     results = dict(zip(corners, in_parallel(runs, jobs)))
 
-    written, temporary = {}, []
+    files = []
     try:
         for item in plans:
-            path = out / f"{item.device}.npz"
             scratch = out / f".{item.device}.npz.partial"
-            temporary.append(scratch)
+            files.append((scratch, out / f"{item.device}.npz"))
             meta = {
                 "format": FORMAT, "device": item.model, "polarity": "p" if item.sweep.polarity < 0 else "n",
                 "width_um": item.width, "units": UNITS, "kit": str(library), "ngspice": version,
@@ -348,25 +347,23 @@ def build(devices, corners, temps, lengths=None, out=DEFAULT_OUT, jobs: int = 1,
                               "so a pfet's are positive like an nfet's; cgs and cgd are -dQg/dVs and -dQg/dVd",
             }
             arrays = {"corner": np.array(corners), "temp": np.array(temps), "l": np.array(item.lengths),
-                      "card": np.array(item.cards),
-                      "vsb": np.array(item.vsb), "vds": grid.vds, "vgs": grid.vgs + item.sweep.vgs_start,
-                      "meta": np.array(json.dumps(meta, sort_keys=True))}
+                      "card": np.array(item.cards), "vsb": np.array(item.vsb), "vds": grid.vds,
+                      "vgs": grid.vgs + item.sweep.vgs_start, "meta": np.array(json.dumps(meta, sort_keys=True))}
             for quantity in QUANTITIES:
                 arrays[quantity] = np.stack([results[c][item.device][quantity] for c in corners])
             with open(scratch, "wb") as handle:
                 np.savez(handle, **arrays)
-            written[item.device] = path
-        for item in plans:
-            os.replace(out / f".{item.device}.npz.partial", written[item.device])
+        for scratch, path in files:
+            os.replace(scratch, path)
     finally:
-        for scratch in temporary:
+        for scratch, _ in files:
             scratch.unlink(missing_ok=True)
-    return written
+    return {item.device: path for item, (_, path) in zip(plans, files)}
 
 
 # tables
 
-def _axis_weights(axis: np.ndarray, values: np.ndarray, name: str, device: str):
+def _axis_weights(axis: np.ndarray, values: np.ndarray, name: str, device: str, logarithmic: bool = False):
     low, high = axis[0], axis[-1]
     tolerance = 1e-9 * max(1.0, abs(low), abs(high))
     outside = (values < low - tolerance) | (values > high + tolerance)
@@ -379,6 +376,8 @@ def _axis_weights(axis: np.ndarray, values: np.ndarray, name: str, device: str):
     clipped = np.clip(values, low, high)
     upper = np.clip(np.searchsorted(axis, clipped, side="right"), 1, axis.size - 1)
     lower = upper - 1
+    if logarithmic:
+        axis, clipped = np.log(axis), np.log(clipped)
     weight = (clipped - axis[lower]) / (axis[upper] - axis[lower])
     return lower, upper, weight
 
@@ -450,7 +449,8 @@ class Lut:
         points = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (temp, l, vsb, vds, vgs)))
         axes = (self.temps, self.lengths, self.vsb, self.vds, self.vgs)
         names = ("temperature", "L", "VSB", "VDS", "VGS")
-        weights = [_axis_weights(a, p, n, self.device) for a, p, n in zip(axes, points, names)]
+        # L is interpolated on a log scale, where a current goes as 1/L
+        weights = [_axis_weights(a, p, n, self.device, n == "L") for a, p, n in zip(axes, points, names)]
 
         lower, upper, weight = weights[1]
         cards = np.array(self.cards)
@@ -460,12 +460,6 @@ class Lut:
             low, high = self.lengths[lower[across].flat[0]], self.lengths[upper[across].flat[0]]
             raise LutError(f"{self.device}: L {length:g} um lies between {low:g} and {high:g} um, which are on two "
                            f"model cards, and the table does not interpolate across a card edge")
-
-        # L is interpolated on a log scale, where a current goes as 1/L
-        with np.errstate(divide="ignore", invalid="ignore"):
-            span = np.log(self.lengths[upper] / self.lengths[lower])
-            weights[1] = (lower, upper, np.where(span > 0, np.log(np.clip(points[1], self.lengths[0],
-                                                                          self.lengths[-1]) / self.lengths[lower]) / span, 0.0))
 
         linear = {q: np.zeros(points[0].shape) for q in quantities}
         logarithmic = {q: np.zeros(points[0].shape) for q in quantities}
