@@ -109,7 +109,7 @@ Lookups
      - rad/s
      - gm / cgg
 
-Every axis but the corner is interpolated. Currents, conductances and capacitances are interpolated on a log scale, since they change exponentially with VGS in weak inversion. A linear interpolation of the drain current between two VGS points 25 mV apart overestimates it by about 4 % in weak inversion. Where a neighbouring point is zero (VDS = 0), the interpolation is linear. L is interpolated on a log scale, on which a current goes as 1/L, and never across a model card edge. The kit's cards do not join at their edges. The native device's current falls by more than a fifth from L = 0.595 um to 0.6 um (``test_native_device_changes_card_at_0p6_um``), and the lvt devices change by a few percent at theirs. Since the grid holds the last drawable L on both sides of every edge, a refused L is never a size that can be drawn. A point outside the grid, an unknown corner or quantity, and a gm/ID above the peak or below the least value of the curve raise ``LutError``, with the device, the axis and its range in the message.
+Every axis but the corner is interpolated. VDS is interpolated linearly first, since a current goes as VDS in triode and falls to almost nothing at VDS = 0. The result is then interpolated in VGS, VSB, L and temperature, on a log scale for currents, conductances and capacitances, since these change exponentially with VGS in weak inversion. With gm/ID near 26 /V in weak inversion the current rises 1.9 times over one 25 mV step, and a linear interpolation halfway would read it 5 % high. Where a neighbouring value is not positive, the interpolation is linear. L is interpolated on a log scale of L, on which a current goes as 1/L, and never across a model card edge. The kit's cards do not join at their edges, and the native device's current falls by more than a fifth from L = 0.595 um to 0.6 um (``test_native_device_changes_card_at_0p6_um``). Since the grid holds the last drawable L on both sides of every edge, a refused L is never a size that can be drawn. A point outside the grid, an unknown corner or quantity, and a gm/ID above the peak or below the least value of the curve raise ``LutError``, with the device, the axis and its range in the message.
 
 ``lut.export_mat(path, corner="tt", temp=27)`` writes one corner and temperature in the layout of the gm/ID starter kit: a struct named after the device with the fields INFO, CORNER, TEMP (K), VGS, VDS, VSB, L, W, NFING, ID, VT, GM, GMB, GDS, CGG, CGS, CGD and VDSAT, whose arrays are indexed (L, VGS, VDS, VSB). pygmid opens it (``test_export_mat_opens_in_pygmid``).
 
@@ -128,15 +128,19 @@ The tests compare the tables with separate ngspice operating points of the same 
    * - ``test_table_agrees_with_an_operating_point``
      - on the grid, L 0.6 um
      - 1 % in id, gm, gds, vdsat, cgg and id per um
-     - below 1e-6 (32-bit storage)
+     - 3.5e-7 (gds of nfet_01v8_lvt, 32-bit storage)
    * - ``test_interpolation_between_grid_points``
      - halfway in L (0.65 um), VGS, VDS and VSB at once
      - 3 % in id, gm, gds, vdsat and cgg
      - 1.1 % (gds of pfet_01v8_lvt)
+   * - ``test_interpolation_halfway_along_the_default_lengths``
+     - halfway in L in every interval of the default L grid and halfway in VGS (0.3125, 0.5125 and 0.8125 V), VDS 0.9 V, VSB 0.2 V, lvt devices only
+     - 3 % in id and gm
+     - 2.5 % (gm of nfet_01v8_lvt at L 2.235 um, VGS 0.8125 V), 1.8 % (id of pfet_01v8_lvt at L 0.55 um, VGS 0.3125 V)
 
-The second column of figures is from ``python3 -m pytest tests/test_lut_build.py`` on 2026-12-23. One gm/ID lookup is compared with a hand calculation from two neighbouring points of the committed table ``tests/cases/lut_nfet_01v8_lvt_tt27.npz`` (``test_gmid_lookup_against_a_hand_calculation``), and the peak of gm/ID at 27 C must lie between 1/(1.6 UT) and 1/UT (``test_weak_inversion_slope_is_physical``), which a doubled gm or a halved current would break. That table is one corner and one temperature of nfet_01v8_lvt on a coarse grid, written by ``tests/cases/make_lut_fixture.py``, so that the lookup tests need no ngspice.
+The last column is from ``python3 -m pytest -rP tests/test_lut_build.py -k "agrees or between_grid or halfway_along"`` on 2026-12-23, which prints every difference. One gm/ID lookup is compared with a hand calculation from two neighbouring points of the committed table ``tests/cases/lut_nfet_01v8_lvt_tt27.npz`` (``test_gmid_lookup_against_a_hand_calculation``), and the peak of gm/ID at 27 C must lie between 1/(1.6 UT) and 1/UT (``test_weak_inversion_slope_is_physical``), which a doubled gm or a halved current would break. That table is one corner and one temperature of nfet_01v8_lvt on a coarse grid, written by ``tests/cases/make_lut_fixture.py``, so that the lookup tests need no ngspice.
 
-Note that the tables omit the junction capacitances (cdb, csb), the gate-to-bulk capacitance and the noise densities, so a figure that needs them comes from simulation. gm/ID at VDS = 0 is undefined, and a gm/ID lookup there fails.
+Note that the tables omit the junction capacitances (cdb, csb), the gate-to-bulk capacitance and the noise densities, so a figure that needs them comes from simulation. At VDS = 0 the device sits 1 nV into its forward mode, so gm/ID there is the limit for a small VDS, d ln(gds)/dVGS.
 
 Build time
 ----------

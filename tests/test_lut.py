@@ -67,11 +67,19 @@ def test_lookup_between_points(table):
     assert table.lookup("vdsat", 0.5, vgs, table.vds[4], 0.4) == pytest.approx(0.25 * low + 0.75 * high, rel=1e-9)
 
 
-def test_lookup_of_a_current_near_zero_drain_voltage_stays_linear(table):
-    # at VDS = 0 the current is zero, which has no logarithm
+def test_lookup_of_a_current_is_linear_in_vds(table):
+    # in triode a current goes as VDS, from almost nothing at VDS = 0
     low, high = (float(table.data["id"][0, 0, 0, 0, k, 30]) for k in (0, 1))
     vds = (table.vds[0] + table.vds[1]) / 2
     assert table.lookup("id", 0.5, table.vgs[30], vds) == pytest.approx((low + high) / 2, rel=1e-6)
+
+
+def test_lookup_is_linear_in_vds_before_the_log_scale_in_vgs(table):
+    current = table.data["id"][0, 0, 1, 1].astype(float)
+    first = (current[4, 16] + current[5, 16]) / 2
+    second = (current[4, 17] + current[5, 17]) / 2
+    vgs, vds = (table.vgs[16] + table.vgs[17]) / 2, (table.vds[4] + table.vds[5]) / 2
+    assert table.lookup("id", 0.7, vgs, vds, 0.4) == pytest.approx(math.sqrt(first * second), rel=1e-9)
 
 
 def test_lookup_takes_arrays(table):
@@ -86,7 +94,7 @@ def test_drain_current_rises_with_vgs_and_vds_not_swapped(table):
     assert current[-1, 8] < current[-1, 30]
     # a strong gate with 0.3 V of drain is in triode, far below saturation at 1.8 V
     assert current[1, -1] < 0.8 * current[-1, -1]
-    assert np.all(current[0, :] == pytest.approx(0, abs=1e-12))
+    assert np.all(current[0, :] < 1e-6 * current[-1, -1])
 
 
 def test_body_effect_lowers_current(table):
@@ -348,6 +356,25 @@ def test_plan_refuses_a_length_outside_the_bins():
         lut.plan(["nfet_03v3_nvt"], ["tt"], [27], lengths=[0.45])
     assert "nfet_03v3_nvt" in str(error.value) and "L 0.45 um" in str(error.value)
     assert "L from 0.5 to below 0.908 um" in str(error.value)
+
+
+@pytest.mark.parametrize("length, refused", [(0.495, True), (0.5, False), (0.905, False), (0.91, True)])
+def test_plan_native_lengths_at_the_bin_ends(length, refused):
+    if refused:
+        with pytest.raises(LutError, match=f"L {length:g} um is in no model bin"):
+            lut.plan(["nfet_03v3_nvt"], ["tt"], [27], lengths=[length])
+    else:
+        plans, _, _, _ = lut.plan(["nfet_03v3_nvt"], ["tt"], [27], lengths=[length])
+        assert plans[0].lengths == (length,)
+
+
+@pytest.mark.parametrize("vsb, refused", [(-0.005, True), (0.0, False), (1.8, False), (1.805, True)])
+def test_plan_body_bias_range(vsb, refused):
+    if refused:
+        with pytest.raises(LutError, match="VSB must lie from 0 to 1.8 V"):
+            lut.plan(["nfet_01v8_lvt"], ["tt"], [27], vsb=[vsb])
+    else:
+        assert lut.plan(["nfet_01v8_lvt"], ["tt"], [27], vsb=[vsb])[0][0].vsb == (vsb,)
 
 
 def test_plan_refuses_a_width_under_the_bins(monkeypatch):

@@ -1,3 +1,4 @@
+import math
 import shutil
 import stat
 import sys
@@ -270,3 +271,44 @@ print @m.xbelow.m{model}[id] @m.xabove.m{model}[id]
     figures = ngspice.run(deck, tmp_path)
     below, above = figures[f"@m.xbelow.m{model}[id]"], figures[f"@m.xabove.m{model}[id]"]
     assert above < 0.8 * below
+
+
+@pytest.fixture(scope="module")
+def default_lengths(tmp_path_factory):
+    out = tmp_path_factory.mktemp("lengths")
+    Lut.build(["nfet_01v8_lvt", "pfet_01v8_lvt"], ["tt"], [27], vsb=[0.2], out=out, jobs=2)
+    return out
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_interpolation_halfway_along_the_default_lengths(default_lengths, tmp_path, device):
+    # every interval of the default L grid, halfway in L and in VGS, in weak, moderate and strong inversion
+    table = Lut.load(device, default_lengths)
+    model = kit.device_name(device)
+    sign = -1 if device.startswith("pfet") else 1
+    lengths = [round(float(math.sqrt(a * b)) / 0.005) * 0.005 for a, b in zip(table.lengths, table.lengths[1:])
+               if round(b - a, 3) > 0.005]
+    biases = (0.3125, 0.5125, 0.8125)
+    lines = [f"* {device} halfway along its L grid", f".lib {kit.model_library()} tt",
+             f"vd d 0 {sign * 0.9}", f"vb b 0 {-sign * 0.2}"]
+    for k, vgs in enumerate(biases):
+        lines.append(f"vg{k} g{k} 0 {sign * vgs}")
+    probes = []
+    for i, length in enumerate(lengths):
+        for k in range(len(biases)):
+            lines.append(f"x{i}_{k} d g{k} 0 b {model} w={table.width:g} l={length:g}")
+            probes += [f"@m.x{i}_{k}.m{model}[id]", f"@m.x{i}_{k}.m{model}[gm]"]
+    lines += [".control", "op"] + [f"print {p}" for p in probes] + [".endc", ".end"]
+    figures = ngspice.run("\n".join(lines) + "\n", tmp_path)
+
+    worst = (0.0, None)
+    for i, length in enumerate(lengths):
+        for k, vgs in enumerate(biases):
+            for quantity in ("id", "gm"):
+                reference = figures[f"@m.x{i}_{k}.m{model}[{quantity}]"]
+                error = abs(table.lookup(quantity, length, vgs, 0.9, 0.2) / reference - 1)
+                worst = max(worst, (error, (quantity, length, vgs)))
+    quantity, length, vgs = worst[1]
+    print(f"{device}: greatest error {worst[0]:.2%} in {quantity} at L {length:g} um, VGS {vgs:g} V "
+          f"over {len(lengths)} lengths")
+    assert worst[0] < 0.03

@@ -461,9 +461,14 @@ class Lut:
             raise LutError(f"{self.device}: L {length:g} um lies between {low:g} and {high:g} um, which are on two "
                            f"model cards, and the table does not interpolate across a card edge")
 
+        # VDS is interpolated linearly first, since a current goes as VDS in triode and is zero
+        # at VDS = 0. The result is then interpolated in the other axes, on a log scale for
+        # currents, conductances and capacitances, which change exponentially in weak inversion,
+        # wherever every neighbouring value is positive.
+        drain_lower, drain_upper, drain_weight = weights.pop(3)
         linear = {q: np.zeros(points[0].shape) for q in quantities}
         logarithmic = {q: np.zeros(points[0].shape) for q in quantities}
-        for corner_bits in range(1 << len(axes)):
+        for corner_bits in range(1 << len(weights)):
             factor = np.ones(points[0].shape)
             where = []
             for bit, (lower, upper, weight) in enumerate(weights):
@@ -476,14 +481,15 @@ class Lut:
             if not np.any(factor):
                 continue
             for quantity in quantities:
-                values = self.data[quantity][(index, *where)].astype(float)
+                table = self.data[quantity]
+                below = table[(index, *where[:3], drain_lower, where[3])].astype(float)
+                above = table[(index, *where[:3], drain_upper, where[3])].astype(float)
+                values = below + drain_weight * (above - below)
                 linear[quantity] += factor * values
                 if quantity in LOGARITHMIC:
                     with np.errstate(divide="ignore", invalid="ignore"):
                         logarithmic[quantity] += np.where(factor > 0, factor * np.log(values), 0.0)
 
-        # currents, conductances and capacitances change exponentially in weak inversion, so
-        # they are interpolated on a log scale wherever every neighbouring point is positive
         result = {}
         for quantity in quantities:
             if quantity in LOGARITHMIC:
