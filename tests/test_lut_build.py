@@ -12,6 +12,9 @@ from dhora.lut import Lut, LutError
 DEVICES = ["nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"]
 REAL_NGSPICE = shutil.which("ngspice")
 
+# the drawn finger widths, written here apart from the layout's own constant
+WIDTHS = {"nfet_01v8_lvt": 4.0, "pfet_01v8_lvt": 4.0, "nfet_03v3_nvt": 3.0}
+
 # one point a device, off the diagonal VGS = VDS and with the body biased
 POINTS = {
     "nfet_01v8_lvt": {"vgs": 0.8, "vds": 0.45, "vsb": 0.2},
@@ -28,10 +31,11 @@ def built(tmp_path_factory):
     return out, written, messages
 
 
-def _operating_point(folder: Path, device: str, vgs: float, vds: float, vsb: float, l: float = 0.6) -> dict[str, float]:
+def _operating_point(folder: Path, device: str, vgs: float, vds: float, vsb: float,
+                     l: float = 0.6) -> dict[str, float]:
     model = kit.device_name(device)
     sign = -1 if device.startswith("pfet") else 1
-    width = 3.0 if "nvt" in device else 4.0
+    width = WIDTHS[device]
     probes = " ".join(f"@m.xdut.m{model}[{q}]" for q in ("id", "gm", "gds", "vdsat", "cgg"))
     deck = f"""\
 * {device} operating point
@@ -80,10 +84,8 @@ def test_table_agrees_with_an_operating_point(built, tmp_path, device):
         value = table.lookup(quantity, 0.6, point["vgs"], point["vds"], point["vsb"])
         print(f"{device} on the grid: {quantity} {value / reference[quantity] - 1:+.2e}")
         assert value == pytest.approx(reference[quantity], rel=0.01), quantity
-    # the width of the operating point's device, not the table's own record of it
-    width = 3.0 if "nvt" in device else 4.0
     density = table.lookup("id_w", 0.6, point["vgs"], point["vds"], point["vsb"])
-    assert density * width == pytest.approx(reference["drain"], rel=0.01)
+    assert density * WIDTHS[device] == pytest.approx(reference["drain"], rel=0.01)
 
 
 @pytest.mark.parametrize("device", DEVICES)
