@@ -145,4 +145,4 @@ Note that the tables omit the junction capacitances (cdb, csb), the gate-to-bulk
 Build time
 ----------
 
-The build time of the default tables on two cores is given in *CI timing*. The benchmark of one process per corner against one process per device, L and temperature is in *gm/ID table benchmark*.
+The build time of the default tables on two cores is given in *CI timing*. The benchmark of one process per corner against one process per device, L and temperature is in *gm/ID table build benchmark*.
