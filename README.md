@@ -26,6 +26,7 @@ python3 -m pip install -e '.[test]' && make test
 | `make signoff` | Runs `signoff run signoff/bias_ldo.toml` on what was built |
 | `make clean` | Removes the built layouts, tables and sign-off runs |
 | `dhora lut build --devices ... --corners ... --temps ...` | gm/ID tables from the kit's models, one ngspice process per corner, into `build/lut/DEVICE.npz`; `--lengths` (um) replaces the default L grid, `--out` sets the folder and `--jobs` the corners run side by side (doc/lut.rst) |
+| `python3 -m dhora.bench_lut --jobs 2` | Times the table build against one ngspice process per device, L and temperature, checks that both give the same tables and writes `doc/lut_benchmark.rst` (about 45 minutes on two cores; not part of CI) |
 | `dhora layout NAME` | Draws a block into `build/gds/` (`ref` gives `bias_ref.gds`) |
 | `dhora check NAME` | Centroid and guard ring check of the matched groups in a drawn block |
 | `dhora figures NAME` | Writes the figures page of a block (`doc/bias_ref_figures.rst`) from the last sign-off run |
