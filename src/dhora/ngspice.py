@@ -58,6 +58,13 @@ def parse_figures(text: str) -> dict[str, float]:
     return figures
 
 
+def _executable() -> str:
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise NgspiceError("ngspice is not on PATH")
+    return executable
+
+
 def run(deck: str | Path, folder: str | Path) -> dict[str, float]:
     """Run a deck (netlist text, or the path of a deck file) with ngspice -b in folder.
 
@@ -73,9 +80,7 @@ def run(deck: str | Path, folder: str | Path) -> dict[str, float]:
 
 def execute(deck: str | Path, folder: str | Path, on_line: Callable[[str], None] | None = None) -> str:
     """Run a deck as run() does and return its log, calling on_line with each line as it comes."""
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise NgspiceError("ngspice is not on PATH")
+    executable = _executable()
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -126,9 +131,7 @@ def execute(deck: str | Path, folder: str | Path, on_line: Callable[[str], None]
 
 def version() -> str:
     """The version that ngspice prints of itself, such as 'ngspice-45'."""
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise NgspiceError("ngspice is not on PATH")
+    executable = _executable()
     result = subprocess.run([executable, "-v"], stdin=subprocess.DEVNULL, capture_output=True,
                             text=True, errors="replace", timeout=60)
     match = re.search(r"ngspice-[\w.+-]+", result.stdout)
@@ -146,11 +149,13 @@ class Raw:
     names: list[str]
     data: np.ndarray
 
+    def __post_init__(self):
+        self.columns = {name: column for column, name in enumerate(self.names)}
+
     def __getitem__(self, name: str) -> np.ndarray:
-        try:
-            return self.data[:, self.names.index(name)]
-        except ValueError:
-            raise NgspiceError(f"vector {name} is not in the raw file") from None
+        if name not in self.columns:
+            raise NgspiceError(f"vector {name} is not in the raw file")
+        return self.data[:, self.columns[name]]
 
 
 _RAW_KEYS = ("Title", "Date", "Plotname", "Flags", "No. Variables", "No. Points")
