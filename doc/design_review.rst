@@ -41,12 +41,12 @@ Review of the architecture
      - A VREF tolerance of ±6 mV, multiplied by 5 at VOUT, uses the whole ±30 mV output row and leaves nothing for OTA gain, systematic offset, line and load regulation or wiring drop. The OTA's 0.23 V output span alone costs 12 mV at 40 dB of gain.
      - high
      - VREF is held to ±4 mV (±20 mV at VOUT). The other ±10 mV is split into finite gain under 1 mV (60 dB), systematic offset under 0.5 mV at VREF, and line and load under 3 mV. The divider senses at the VOUT port.
-     - Row ref_vref (±4 mV) of the reference bench of bias_ref, and the dc bench (later part). ref_vref is not met by the paper's structure and stands in signoff/pending until the VREF study closes it.
+     - Row ref_vref (±4 mV) of the reference bench of bias_ref, and the dc bench (later part). The VREF study (*VREF study*) replaced the paper's structure by a threshold-cancelling composite pair on a tap of VEB(Q2). ref_vref reads 197.2 to 202.8 mV on the extracted netlist (signoff run of 2026-12-23).
    * - DR6
      - The mismatch row is judged on a 30-sample sigma, whose estimate has a 13 % standard error. At a true sigma of 3.56 mV a set reads above 4 mV with 16 % probability, and there are seven sets. Divider units 2.85 um wide give a ratio sigma of 0.29 % instead of 0.2 %.
      - medium
      - The budget is a true sigma of 2.9 mV. OTA offset 0.35 mV (pfet_01v8_lvt pair, WL of at least 1,940 um² each), reference 0.35 mV (nfet_01v8_lvt, WL of at least 490 um² each, mirrors included) and divider units 5.73 um wide (0.145 %, 1.45 mV).
-     - Pelgrom sigma of the sizing report against the 30-sample run (regulator sizing, later part).
+     - Pelgrom sigma of the sizing report against the 30-sample run. For the reference, ``dhora size ldo`` gives 0.45 mV by hand (an upper bound), and ``signoff sim signoff/vref_study.toml ref --schematic`` gave 0.39 mV in 30 samples and 0.36 mV in 300, over the 0.35 mV share by 3 % (*VREF study*). The OTA and divider parts follow with the regulator's sizing.
    * - DR7
      - The load-step droop is set by the ramp rate times the pass gate capacitance over gm of the follower times gm of the pass device at the 0.1 mA start, not by COUT. The plan's 58 mV assumed an instant step, and 200 pF of MIM still left 82 mV.
      - high

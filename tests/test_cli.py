@@ -33,7 +33,6 @@ def test_installed_command():
 
 
 @pytest.mark.parametrize("argv", [
-    ["size", "ldo", "specs/bias_ldo.toml"],
     ["size", "mixer", "specs/ring_mixer.toml"],
     ["views", "ldo"],
 ])
@@ -44,6 +43,28 @@ def test_pending_steps(capsys, argv):
     lines = output.err.splitlines()
     assert len(lines) == 1
     assert "not built yet" in lines[0] and "signoff/pending" in lines[0]
+
+
+def test_size_ldo_prints_the_reference_part(capsys, tmp_path, monkeypatch):
+    from dhora.sizing import hand
+
+    report = tmp_path / "bias_ldo_ref.rst"
+    monkeypatch.setattr(hand, "REPORT", report)
+    assert cli.main(["size", "ldo"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split()[:2] == ["Figure", "Formula"]
+    assert any(line.startswith("VREF ") for line in lines)
+    assert sum("not sized yet" in line for line in lines) == 1
+    assert report.read_text().startswith("bias_ldo reference sizing")
+
+
+def test_size_ldo_without_tables_fails(capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["size", "ldo"]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    lines = output.err.splitlines()
+    assert len(lines) == 1 and "no table" in lines[0]
 
 
 def test_missing_command_fails(capsys):
@@ -141,7 +162,7 @@ def test_check_passes_a_fresh_layout(tmp_path, capsys):
 
     gds = blocks.build("ref", tmp_path / "bias_ref.gds")
     assert cli.main(["check", "ref", "--gds", str(gds)]) == 0
-    assert "4 passed, 0 failed" in capsys.readouterr().out
+    assert "6 passed, 0 failed" in capsys.readouterr().out
 
 
 def test_figures_without_a_run_fails(tmp_path, capsys):

@@ -8,6 +8,7 @@ from dhora.kit import KitError
 from dhora.layout import passives
 from dhora.layout.devices import ring_is_closed
 from dhora.layout.passives import PassiveError
+from dhora.layout.place import UNIT_PROPERTY
 
 UPPER_METALS = ("met2", "via", "met3", "via2", "met4", "via3", "met5", "via4", "capm")
 
@@ -229,6 +230,57 @@ def test_array_dummies_tied_to_ring(layout):
 def test_array_refused(layout, pattern, kwargs, message):
     with pytest.raises(PassiveError, match=message):
         passives.res_array(layout, 5.73, 35.37, pattern, **kwargs)
+
+
+def _bodies(device):
+    return boxes(device.cell, "poly.res")
+
+
+def test_array_length_per_letter(layout):
+    device = passives.res_array(layout, 2.85, {"D": 125, "T": 125, "B": 120}, "DTBTD", tie_dummies=True)
+    bodies = _bodies(device)
+    assert [size(box) for box in bodies] == [(2.85, 125), (2.85, 125), (2.85, 120), (2.85, 125), (2.85, 125)]
+    assert len({round(box.center().y, 3) for box in bodies}) == 1
+    assert device.params["resistance"]["B"] < device.params["resistance"]["T"]
+    assert_pins_on_met1(device)
+
+
+def test_array_strap_clears_the_longest_unit(layout):
+    device = passives.res_array(layout, 1.41, {"D": 10, "A": 20}, "DAAD", ring=False)
+    strap = device.pins["dummy"][0]
+    assert all(box.top < strap.bottom for box in boxes(device.cell, "poly"))
+
+
+def test_array_least_centred_difference(layout):
+    device = passives.res_array(layout, 1.41, {"A": 10, "B": 9.99}, "ABBA", ring=False)
+    assert len({round(box.center().y, 4) for box in _bodies(device)}) == 1
+
+
+def test_array_units_tagged(layout):
+    device = passives.res_array(layout, 2.85, {"D": 20, "T": 20, "B": 15}, "DTBBTD", group="divider")
+    tags = []
+    for instance in device.cell.each_inst():
+        tag = instance.property(UNIT_PROPERTY)
+        if tag is not None:
+            tags.append((round(instance.dcplx_trans.disp.x, 3), tag))
+    assert [tag for _, tag in sorted(tags)] == [f"divider/{letter}" for letter in "DTBBTD"]
+
+
+def test_array_untagged_without_group(layout):
+    device = passives.res_array(layout, 2.85, 20, "DTBBTD")
+    assert all(instance.property(UNIT_PROPERTY) is None for instance in device.cell.each_inst())
+
+
+@pytest.mark.parametrize("lengths, message", [
+    ({"A": 10}, "no length for unit B"),
+    ({"A": 10, "B": 9.995}, "cannot be centred"),
+    ({"A": 10, "B": 0.505}, "below the least"),
+    ({"A": 10, "B": "9"}, "not a number"),
+    ({"A": 10, "B": None}, "not a number"),
+])
+def test_array_lengths_refused(layout, lengths, message):
+    with pytest.raises(PassiveError, match=message):
+        passives.res_array(layout, 1.41, lengths, "ABBA", ring=False)
 
 
 # cap_mim_m3_1

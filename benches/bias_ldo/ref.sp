@@ -3,6 +3,9 @@
 vin vin 0 {vdd}
 vbias ibias 0 0.6
 xref vin vref v1 ibias 0 bias_ref
+* a start near the operating point: from zero, gmin stepping can drive the divider's resistor
+* model out of range; start-up from 0 V is proved by the transient benches
+.nodeset v(xref.e2)=0.69 v(xref.t)=0.096 v(xref.g)=0.38 v(vref)=0.2
 
 .control
 op

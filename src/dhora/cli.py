@@ -37,6 +37,22 @@ def _lut_build(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def _size(arguments: argparse.Namespace) -> int:
+    if arguments.block != "ldo":
+        return _pending(f"size {arguments.block}")
+    from dhora.sizing import hand
+
+    try:
+        sizing = hand.size_ref()
+    except (hand.SizingError, KitError) as error:
+        print(f"dhora size ldo: {error}", file=sys.stderr)
+        return 1
+    print(hand.text_table(sizing))
+    print(f"dhora size ldo: the OTA and output stage are not sized yet (pending in signoff/pending); "
+          f"the reference part is written to {hand.write_report(sizing, hand.REPORT)}")
+    return 0
+
+
 def _layout(arguments: argparse.Namespace) -> int:
     try:
         from dhora.layout import blocks
@@ -76,6 +92,16 @@ def _figures(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def _netlist(arguments: argparse.Namespace) -> int:
+    from dhora.sizing import ref
+
+    if arguments.name not in ("ref", "bias_ref"):
+        print(f"dhora netlist: no schematic generator for {arguments.name!r}; known: ref", file=sys.stderr)
+        return 2
+    print(ref.write_netlist(arguments.out or ref.NETLIST))
+    return 0
+
+
 def _verify(arguments: argparse.Namespace) -> int:
     command = ["signoff", "run", SIGNOFF_CONFIG[arguments.name]]
     try:
@@ -106,11 +132,16 @@ def _parser() -> argparse.ArgumentParser:
     size = commands.add_parser("size", help="gm/ID sizing of a block from its specification")
     size.add_argument("block", choices=["ldo", "mixer"])
     size.add_argument("spec", nargs="?", help="sizing input, e.g. specs/bias_ldo.toml")
-    size.set_defaults(handler=lambda arguments: _pending(f"size {arguments.block}"))
+    size.set_defaults(handler=_size)
 
     layout = commands.add_parser("layout", help="draw a block into build/gds/")
     layout.add_argument("name", help="block, e.g. ref")
     layout.set_defaults(handler=_layout)
+
+    netlist = commands.add_parser("netlist", help="write a block's schematic netlist from its sizes")
+    netlist.add_argument("name", help="block, e.g. ref")
+    netlist.add_argument("--out", help="netlist to write (default cells/bias_ref.spice)")
+    netlist.set_defaults(handler=_netlist)
 
     check = commands.add_parser("check", help="centroid and guard ring check of a drawn block")
     check.add_argument("name", help="block, e.g. ref")

@@ -10,6 +10,7 @@ from dhora.layout.devices import IMPLANT_ENC, KEEPOUT, tap_ring
 from dhora.layout.drawing import (BAR, DBU, LI_LICON_END, M1_MCON_END, M1_SPACE, MCON, MCON_SPACE, STEP, VIA1,
                                   VIA1_END, VIA1_SPACE, Drawing, at_least, fit_row, tag, um)
 from dhora.layout.drawing import nm as grid_nm
+from dhora.layout.place import UNIT_PROPERTY
 
 XHIGH = "sky130_fd_pr__res_xhigh_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -222,16 +223,17 @@ def _xhigh_length(w: float, l: float) -> int:
 
 # res_xhigh_po
 
-def _resistor(drawing: Drawing, left: int, width: int, length: int) -> tuple[db.Box, db.Box]:
-    """One vertical resistor, body from y = 0 to length; returns the li1 boxes of its heads.
+def _resistor(drawing: Drawing, left: int, width: int, length: int, bottom: int = 0) -> tuple[db.Box, db.Box]:
+    """One vertical resistor, body from y = bottom to bottom + length; returns the li1 boxes of its heads.
 
     Each head's contact slots start at the body's edge, where Magic ends the poly.res marker,
     so that Magic extracts the body length as l.
     """
-    drawing.box("poly", db.Box(left, -HEAD, left + width, length + HEAD))
-    drawing.box("poly.res", db.Box(left, 0, left + width, length))
+    top = bottom + length
+    drawing.box("poly", db.Box(left, bottom - HEAD, left + width, top + HEAD))
+    drawing.box("poly.res", db.Box(left, bottom, left + width, top))
     heads = []
-    for cut_bottom in (-HEAD_CUT_LENGTH, length):
+    for cut_bottom in (bottom - HEAD_CUT_LENGTH, top):
         for x in fit_row(left + HEAD_CUT_END, left + width - HEAD_CUT_END, HEAD_CUT, HEAD_CUT_SPACE):
             drawing.box("licon1", db.Box(x, cut_bottom, x + HEAD_CUT, cut_bottom + HEAD_CUT_LENGTH))
         heads.append(db.Box(left, cut_bottom - LI_LICON_END, left + width, cut_bottom + HEAD_CUT_LENGTH + LI_LICON_END))
@@ -247,9 +249,9 @@ def _pin(drawing: Drawing, head: db.Box) -> db.Box:
     return head
 
 
-def _implants(drawing: Drawing) -> db.Box:
-    """psdm, npc and urpm over all resistors of the drawing; returns the keep-out."""
-    poly = drawing.bbox("poly")
+def _implants(drawing: Drawing, poly: db.Box | None = None) -> db.Box:
+    """psdm, npc and urpm over all resistors of the drawing, or over poly; returns the keep-out."""
+    poly = drawing.bbox("poly") if poly is None else poly
     psdm = poly.enlarged(PSDM_ENC, PSDM_ENC)
     urpm = at_least(poly.enlarged(URPM_ENC, URPM_ENC), URPM_WIDTH)
     drawing.box("psdm", psdm)
@@ -326,28 +328,65 @@ def _meander(layout, width, length, segments, pitch, name):
     return cell, {pin: [um(box, shift)] for pin, box in pins.items()}, um(keepout, shift)
 
 
-def res_array(layout: db.Layout, w: float, l: float, pattern: str, name: str | None = None,
-              space: float = UNIT_SPACE * DBU, ring: bool = True, tie_dummies: bool = False) -> Device:
-    """A row of equal res_xhigh_po units at one pitch, in the order of pattern (e.g. 'DAAABD').
+def _array_lengths(model: str, w: float, l, pattern: str) -> dict[str, int]:
+    """Body length (nm) of every letter of pattern, from one length or a length per letter."""
+    if isinstance(l, dict):
+        missing = sorted(set(pattern) - set(l))
+        if missing:
+            raise PassiveError(f"{model} array: no length for unit {', '.join(missing)} of pattern {pattern!r}")
+        lengths = {letter: _xhigh_length(w, l[letter]) for letter in sorted(set(pattern))}
+    else:
+        length = _xhigh_length(w, l)
+        lengths = {letter: length for letter in sorted(set(pattern))}
+    longest = max(lengths.values())
+    for letter, length in lengths.items():
+        if (longest - length) % (2 * STEP):
+            raise PassiveError(f"{model} array: unit {letter} is {(longest - length) * DBU:g} um shorter than the "
+                               f"longest, which cannot be centred on the {GRID} um grid")
+    return lengths
 
-    Unit n (counted from the left, dummies included) has pins 'un.r0' (below) and 'un.r1'
-    (above). Every dummy ('D') is shorted end to end by a narrow met1 bar, which keeps it clear
-    of the wide-metal rule, and the dummies are joined by a met1 strap above the top heads,
-    pin 'dummy'. With ring, a p+ tap ring from devices.tap_ring surrounds the row, pin 'sub',
-    and tie_dummies joins the strap to the ring's upper pad inside the cell.
+
+def res_array(layout: db.Layout, w: float, l, pattern: str, name: str | None = None,
+              space: float = UNIT_SPACE * DBU, ring: bool = True, tie_dummies: bool = False,
+              group: str | None = None) -> Device:
+    """A row of res_xhigh_po units at one pitch, in the order of pattern (e.g. 'DAAABD').
+
+    l is one body length for every unit, or a dict of lengths by letter. Shorter units are
+    centred on the longest, so that every unit's centre lies on one line. Unit n (counted from
+    the left, dummies included) has pins 'un.r0' (below) and 'un.r1' (above). Every dummy ('D')
+    is shorted end to end by a narrow met1 bar, which keeps it clear of the wide-metal rule, and
+    the dummies are joined by a met1 strap above the top heads, pin 'dummy'. With ring, a p+ tap
+    ring from devices.tap_ring surrounds the row, pin 'sub', and tie_dummies joins the strap to
+    the ring's upper pad inside the cell.
+
+    The poly of each unit is drawn in a subcell of its letter. With group, every unit instance
+    carries the tag GROUP/LETTER that the centroid check reads.
     """
     model = _xhigh_width(w)
     if not isinstance(pattern, str) or not pattern or not pattern.isalpha():
         raise PassiveError(f"{model} array needs a pattern of unit letters such as 'DAABBD', not {pattern!r}")
     if tie_dummies and not (ring and "D" in pattern):
         raise PassiveError(f"{model} array: tie_dummies needs the ring and at least one dummy")
-    width, length = _nm(w, f"{model} width"), _xhigh_length(w, l)
+    width = _nm(w, f"{model} width")
+    lengths = _array_lengths(model, w, l, pattern)
+    longest = max(lengths.values())
     pitch = _pitch(width, space)
+
+    # one body per letter, centred on the longest
+    bodies = {}
+    for letter, length in lengths.items():
+        body = Drawing()
+        heads = _resistor(body, 0, width, length, (longest - length) // 2)
+        bodies[letter] = (body, heads)
+
     drawing = Drawing()
+    poly = db.Box()
     pins = {}
     dummies = []
     for n, letter in enumerate(pattern):
-        bottom, top = _resistor(drawing, n * pitch, width, length)
+        body, heads = bodies[letter]
+        poly += body.bbox("poly").moved(n * pitch, 0)
+        bottom, top = (head.moved(n * pitch, 0) for head in heads)
         drawing.box("li1", bottom)
         drawing.box("li1", top)
         if letter == "D":
@@ -358,7 +397,7 @@ def res_array(layout: db.Layout, w: float, l: float, pattern: str, name: str | N
 
     # dummies and their strap
     if dummies:
-        strap_bottom = dummies[0][1].top + M1_SPACE
+        strap_bottom = drawing.bbox("li1").top + M1_SPACE
         strap = db.Box(dummies[0][0].left, strap_bottom, dummies[-1][0].right, strap_bottom + BAR)
         for bottom, top in dummies:
             _pin(drawing, bottom)
@@ -368,14 +407,22 @@ def res_array(layout: db.Layout, w: float, l: float, pattern: str, name: str | N
         drawing.box("met1", strap)
         pins["dummy"] = strap
 
-    keepout = _implants(drawing)
+    keepout = _implants(drawing, poly)
     shift = db.Vector(-keepout.left, -keepout.bottom)
-    cell = drawing.emit(layout, name or f"xres_{tag(w)}_l{tag(l)}_{pattern}", shift)
+    single = not isinstance(l, dict)
+    cell = drawing.emit(layout, name or f"xres_{tag(w)}_l{tag(l) if single else 'x'}_{pattern}", shift)
+    cells = {letter: body.emit(layout, f"{cell.name}_{letter}", shift) for letter, (body, _) in bodies.items()}
+    for n, letter in enumerate(pattern):
+        instance = cell.insert(db.CellInstArray(cells[letter].cell_index(), db.Trans(n * pitch, 0)))
+        if group is not None:
+            instance.set_property(UNIT_PROPERTY, f"{group}/{letter}")
+
     pins = {pin: [um(box, shift)] for pin, box in pins.items()}
     keepout = um(keepout, shift)
+    resistance = {letter: xhigh_resistance(w, length * DBU) for letter, length in lengths.items()}
     params = {"w": w, "l": l, "pattern": pattern, "pitch": pitch * DBU,
               "units": {n: letter for n, letter in enumerate(pattern)},
-              "resistance": xhigh_resistance(w, l), "ring": None}
+              "resistance": xhigh_resistance(w, l) if single else resistance, "ring": None}
     if not ring:
         return Device(cell, model, pins, keepout, params)
 

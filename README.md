@@ -27,11 +27,13 @@ python3 -m pip install -e '.[test]' && make test
 | `make clean` | Removes the built layouts, tables and sign-off runs |
 | `dhora lut build --devices ... --corners ... --temps ...` | gm/ID tables from the kit's models, one ngspice process per corner, into `build/lut/DEVICE.npz`; `--lengths` (um) replaces the default L grid, `--out` sets the folder and `--jobs` the corners run side by side (doc/lut.rst) |
 | `python3 -m dhora.bench_lut --jobs 2` | Times the table build against one ngspice process per device, L and temperature, checks that both give the same tables and writes `doc/lut_benchmark.rst` (about 45 minutes on two cores; not part of CI) |
+| `dhora netlist ref` | Writes the schematic `cells/bias_ref.spice` from the sizes in `dhora.sizing.ref` |
+| `signoff sim signoff/vref_study.toml BENCH --schematic` | The VREF study's runs, at the specification's corners and two crossings; `-D schematic=study/bias_ref_attemptN.spice` runs an earlier attempt (doc/vref_study.rst) |
 | `dhora layout NAME` | Draws a block into `build/gds/` (`ref` gives `bias_ref.gds`) |
 | `dhora check NAME` | Centroid and guard ring check of the matched groups in a drawn block |
 | `dhora figures NAME` | Writes the figures page of a block (`doc/bias_ref_figures.rst`) from the last sign-off run |
 | `dhora verify NAME` | Runs `signoff run signoff/bias_ldo.toml` for `ref`, `bias_ref`, `ldo` or `bias_ldo`, with its output and exit code |
-| `dhora size ldo\|mixer SPEC` | gm/ID sizing of a block (not built yet) |
+| `dhora size ldo` | Hand figures of the reference core from the gm/ID tables and the kit's model cards, as a table and as `build/sizing/bias_ldo_ref.rst`; the OTA and output stage are not sized yet, and `dhora size mixer` is not built yet |
 | `dhora views NAME` | Symbol, LEF, Verilog-A model and datasheet (not built yet) |
 
 A step that is not built yet prints one line on stderr and exits with 2. Its row is listed in `signoff/pending`.
