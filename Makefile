@@ -37,7 +37,7 @@ build/gds/%.gds: FORCE
 check: layouts
 	$(DHORA) check ref
 
-test:
+test: tables
 	$(PYTHON) -m pytest -q
 
 signoff:
