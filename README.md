@@ -22,7 +22,7 @@ python3 -m pip install -e '.[test]' && make test
 | --- | --- |
 | `make` | Builds the gm/ID tables (`build/lut/`), every netlist and layout from source (now `build/gds/bias_ref.gds`) and runs the layout check on it |
 | `make tables` | Builds the gm/ID tables alone, with `--jobs` set to the machine's core count (`JOBS=N` sets it) |
-| `make test` | Runs the test suite (`python3 -m pytest -q`) |
+| `make test` | Builds the gm/ID tables if they are missing or stale, then runs the test suite (`python3 -m pytest -q`), since the hand figures of `dhora size ldo` are tested on them |
 | `make signoff` | Runs `signoff run signoff/bias_ldo.toml` on what was built |
 | `make clean` | Removes the built layouts, tables and sign-off runs |
 | `dhora lut build --devices ... --corners ... --temps ...` | gm/ID tables from the kit's models, one ngspice process per corner, into `build/lut/DEVICE.npz`; `--lengths` (um) replaces the default L grid, `--out` sets the folder and `--jobs` the corners run side by side (doc/lut.rst) |
