@@ -378,3 +378,9 @@ def test_garbled_mim_limits(tmp_path, monkeypatch):
     path.write_text(path.read_text().replace("lmax 30.0 wmax 30.0", "lmax big wmax 30.0", 1))
     with pytest.raises(KitError, match="lmax"):
         passives.mim_limits()
+
+
+def test_xhigh_model_width():
+    assert passives.xhigh_model_width("sky130_fd_pr__res_xhigh_po_2p85") == 2.85
+    with pytest.raises(passives.PassiveError):
+        passives.xhigh_model_width("nokit_res_xhigh_po_2p85")

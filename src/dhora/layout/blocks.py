@@ -86,13 +86,12 @@ def _counted(pattern, members, counts):
 def _series(units, first, last, inner):
     """Nets of units in series from first to last: {net: [(instance, pin)]}.
 
-    units are (instance, pin toward first, pin toward last); the inner nodes are inner1, inner2, ...
+    units are (instance, pin toward first, pin toward last); the inner nodes are those of ref.chain.
     """
     nets = {}
-    nodes = [first] + [f"{inner}{n}" for n in range(1, len(units))] + [last]
-    for k, (instance, into, out) in enumerate(units):
-        nets.setdefault(nodes[k], []).append((instance, into))
-        nets.setdefault(nodes[k + 1], []).append((instance, out))
+    for (instance, into, out), (a, b) in zip(units, ref.chain(first, last, len(units), inner)):
+        nets.setdefault(a, []).append((instance, into))
+        nets.setdefault(b, []).append((instance, out))
     return nets
 
 
@@ -148,12 +147,11 @@ def build_bias_ref(out=None):
     nfets = _ringed(layout, "nfets", nfets, "p")
 
     # junctions, the core resistor turned heads up, and the divider
-    xhigh = {name: w for w, name in passives.xhigh_widths().items()}
-    if xhigh[ref.RT.model] != ref.DIVIDER_W or xhigh[ref.RD.model] != ref.DIVIDER_W:
+    if passives.xhigh_model_width(ref.RT.model) != ref.DIVIDER_W or passives.xhigh_model_width(ref.RD.model) != ref.DIVIDER_W:
         raise BlockError(f"divider units of {ref.RT.model} and {ref.RD.model} differ from {ref.DIVIDER_W} um")
     pnp = devices.pnp(layout, ref.PNP.removeprefix(devices.PNP + "_"))
     junctions = _row([(f"Q{n}", pnp) for n in (1, 2, 3)])
-    resistor = passives.res_series(layout, xhigh[ref.RB.model], ref.RB.l, RB_SEGMENTS, name="xres_core")
+    resistor = passives.res_series(layout, passives.xhigh_model_width(ref.RB.model), ref.RB.l, RB_SEGMENTS, name="xres_core")
     x = max(p.keepout.right for p in junctions) + 1.0
     core = _ringed(layout, "rb", [Placement("RB", resistor, x, 0.0, "MX")], "p")
     lengths = {"D": max(ref.RT.l, ref.RD.l), "T": ref.RT.l, "B": ref.RD.l}

@@ -203,6 +203,14 @@ def mim_limits() -> tuple[float, float, float, float]:
 _nm = functools.partial(grid_nm, error=PassiveError)
 
 
+def xhigh_model_width(model: str) -> float:
+    """Width (um) of a fixed-width res_xhigh_po subcircuit of the kit, from its name."""
+    for width, name in xhigh_widths().items():
+        if name == model:
+            return width
+    raise PassiveError(f"{model!r} is not a fixed-width {XHIGH} of the kit")
+
+
 def _xhigh_width(w: float) -> str:
     widths = xhigh_widths()
     for width, name in widths.items():

@@ -116,12 +116,11 @@ def xhigh(w: float, l: float, corner: str = "tt", temp: float = 27.0) -> tuple[f
 
 
 def _resistance(resistor: ref.Res, corner: str, temp: float) -> float:
-    width = float(re.search(r"(\d+)p(\d+)$", resistor.model).group(0).replace("p", "."))
-    return sum(xhigh(width, resistor.l, corner, temp))
+    return sum(xhigh(_width(resistor), resistor.l, corner, temp))
 
 
 def _width(resistor: ref.Res) -> float:
-    return float(re.search(r"(\d+)p(\d+)$", resistor.model).group(0).replace("p", "."))
+    return passives.xhigh_model_width(resistor.model)
 
 
 # pnp

@@ -69,11 +69,11 @@ def _mos(name, d, g, s, b, model, size: Mos):
             for n in range(1, size.fingers + 1)]
 
 
-def _series(nodes_from, nodes_to, count, prefix):
-    """Node names of a chain of count devices from nodes_from to nodes_to."""
+def chain(nodes_from, nodes_to, count, prefix):
+    """(from, to) nodes of each of count devices in series; the inner nodes are prefix1, prefix2, ..."""
     inner = [f"{prefix}{n}" for n in range(1, count)]
-    chain = [nodes_from] + inner + [nodes_to]
-    return list(zip(chain[:-1], chain[1:]))
+    nodes = [nodes_from] + inner + [nodes_to]
+    return list(zip(nodes[:-1], nodes[1:]))
 
 
 def netlist_lines() -> list[str]:
@@ -99,19 +99,19 @@ def netlist_lines() -> list[str]:
               f"XQ3 VSS e2 V1 {PNP}",
               "",
               f"* divider across VEB(Q2): {RT_UNITS} units from e2 to the tap t, {RD_UNITS} from t to VSS"]
-    for n, (a, b) in enumerate(_series("e2", "t", RT_UNITS, "d"), 1):
+    for n, (a, b) in enumerate(chain("e2", "t", RT_UNITS, "d"), 1):
         lines.append(f"XRT{n} {a} {b} VSS {RT.model} l={RT.l:g}")
-    for n, (a, b) in enumerate(_series("t", "VSS", RD_UNITS, "b"), 1):
+    for n, (a, b) in enumerate(chain("t", "VSS", RD_UNITS, "b"), 1):
         lines.append(f"XRD{n} {a} {b} VSS {RD.model} l={RD.l:g}")
     lines += ["", "* composite pair: MN2 in series from t to VREF, MN3 in parallel from VREF to VIN"]
-    for n, (s, d) in enumerate(_series("t", "VREF", MN2_UNITS, "c")):
+    for n, (s, d) in enumerate(chain("t", "VREF", MN2_UNITS, "c")):
         lines += _mos(f"MN2{UNIT_LETTERS[n]}", d, "g", s, "VSS", NFET, COMPOSITE_UNIT)
     for n in range(MN3_UNITS):
         lines += _mos(f"MN3{UNIT_LETTERS[n]}", "VIN", "g", "VREF", "VSS", NFET, COMPOSITE_UNIT)
     lines += ["", "* gate bias: IX from VIN through MP7 into g, MN4 from g to t"]
-    for n, (d, s) in enumerate(_series("g", "t", MN4_UNITS, "h")):
+    for n, (d, s) in enumerate(chain("g", "t", MN4_UNITS, "h")):
         lines += _mos(f"MN4{UNIT_LETTERS[n]}", d, "g", s, "VSS", NFET, DIODE_UNIT)
-    for n, (d, s) in enumerate(_series("g", "VIN", MP7_UNITS, "k")):
+    for n, (d, s) in enumerate(chain("g", "VIN", MP7_UNITS, "k")):
         lines += _mos(f"MP7{UNIT_LETTERS[n]}", d, "a", s, "VIN", PFET, IX_UNIT)
     lines += ["", "* start-up: MS1 pulls the mirror gate down until VEB(Q1) turns MN6 on"]
     lines += _mos("MP6", "s", "V1", "VIN", "VIN", PFET, MP6)
