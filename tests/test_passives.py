@@ -326,10 +326,236 @@ def test_mim_size_limits_drawn(layout, w, l):
     assert [size(box) for box in boxes(device.cell, "capm")] == [(w, l)]
 
 
-@pytest.mark.parametrize("rows, cols", [(0, 1), (1, 0), (1.0, 2)])
+@pytest.mark.parametrize("rows, cols", [(0, 1), (1, 0), (1.0, 2), (None, 2), (2, None), (True, 2)])
 def test_mim_array_refused(layout, rows, cols):
     with pytest.raises(PassiveError, match="whole number"):
         passives.mim_array(layout, 10, 10, rows, cols)
+
+
+# cap_mim_m3_1 units and matched pairs
+
+def unit_tags(device):
+    """(x, y, tag, capm area in um2) of every unit instance, in placement order."""
+    layout = device.cell.layout()
+    capm = layout.layer(*kit.layer("capm"))
+    units = []
+    for instance in device.cell.each_inst():
+        region = db.Region(instance.cell.begin_shapes_rec(capm)).merged()
+        if region.is_empty():
+            continue
+        origin = instance.dcplx_trans.disp
+        units.append((round(origin.x, 3), round(origin.y, 3), instance.property(UNIT_PROPERTY),
+                      round(region.area() * layout.dbu ** 2, 6)))
+    return sorted(units, key=lambda unit: (unit[1], unit[0]))
+
+
+def plate_nets(device):
+    """Net finder on a flat copy, with via3 on capm joining the top plate and met4 only."""
+    source = device.cell.layout()
+    layout = db.Layout()
+    layout.dbu = source.dbu
+    flat = layout.create_cell("flat")
+    flat.copy_tree(device.cell)
+    flat.flatten(True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, flat, []))
+    layers = {}
+    for name in ("met1", "via", "met2", "via2", "met3", "via3", "capm", "met4"):
+        layers[name] = l2n.make_layer(layout.layer(*kit.layer(name)), name)
+    on_capm = layers["via3"] & layers["capm"]
+    off_capm = layers["via3"] - layers["capm"]
+    l2n.register(on_capm, "via3_capm")
+    l2n.register(off_capm, "via3_m3")
+    stack = [("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3")]
+    for lower, upper in stack:
+        l2n.connect(layers[lower], layers[upper])
+    for name in layers:
+        l2n.connect(layers[name])
+    l2n.connect(layers["met3"], off_capm)
+    l2n.connect(off_capm, layers["met4"])
+    l2n.connect(layers["capm"], on_capm)
+    l2n.connect(on_capm, layers["met4"])
+    l2n.extract_netlist()
+
+    def net(layer, point):
+        found = l2n.probe_net(layers[layer], point)
+        assert found is not None, f"nothing on {layer} at {point}"
+        return found.cluster_id
+    return net
+
+
+def test_mim_pattern_units_tagged(layout):
+    device = passives.mim_array(layout, 10, 10, pattern="ABBA", group="cm")
+    units = unit_tags(device)
+    assert [tag for *_, tag, _ in units] == ["cm/A", "cm/B", "cm/B", "cm/A"]
+    assert len({y for _, y, *_ in units}) == 1
+    counts = {}
+    for *_, tag, _ in units:
+        counts[tag] = counts.get(tag, 0) + 1
+    assert counts == {"cm/A": 2, "cm/B": 2}
+    assert device.params["units"] == {(0, n): letter for n, letter in enumerate("ABBA")}
+
+
+def test_mim_pattern_unit_counts(layout):
+    device = passives.mim_array(layout, 10, 10, pattern="BAAB", group="pair")
+    tags = [tag for *_, tag, _ in unit_tags(device)]
+    assert tags.count("pair/A") == 2 and tags.count("pair/B") == 2
+    device = passives.mim_array(layout, 10, 10, pattern="AAB", group="ratio")
+    tags = [tag for *_, tag, _ in unit_tags(device)]
+    assert tags.count("ratio/A") == 2 and tags.count("ratio/B") == 1
+
+
+def test_mim_pattern_equal_areas(layout):
+    device = passives.mim_array(layout, 10, 10, pattern="ABBA", group="cm")
+    areas = {}
+    for *_, tag, area in unit_tags(device):
+        areas[tag] = areas.get(tag, 0) + area
+    assert areas == {"cm/A": pytest.approx(200), "cm/B": pytest.approx(200)}
+    assert device.params["areas"] == {"A": 200, "B": 200}
+    assert device.params["area"] == 400
+
+
+def test_mim_pattern_unequal_areas(layout):
+    device = passives.mim_array(layout, 10, 10, pattern="ABB")
+    assert device.params["areas"] == {"A": 100, "B": 200}
+    device = passives.mim_array(layout, 10, 10, pattern="AAB")
+    assert device.params["areas"] == {"A": 200, "B": 100}
+
+
+def test_mim_top_plates_in_units_only(layout):
+    device = passives.mim_array(layout, 10, 10, pattern="ABBA", group="cm")
+    own = {name: device.cell.shapes(layout.layer(*kit.layer(name))).size() for name in ("capm", "via3")}
+    assert own["capm"] == 0
+    capm = db.Region(device.cell.begin_shapes_rec(layout.layer(*kit.layer("capm"))))
+    mine = db.Region(device.cell.shapes(layout.layer(*kit.layer("via3"))))
+    assert (mine & capm).is_empty()
+    assert len(boxes(device.cell, "capm")) == 4
+
+
+def test_mim_pattern_pins(layout):
+    device = passives.mim_array(layout, 10, 10, pattern="ABBA")
+    assert set(device.pins) == {"c0.A", "c0.B", "c1"}
+    assert len(device.pins["c1"]) == 2
+    assert_pins_on_met1(device)
+    capms = db.DBox()
+    for box in boxes(device.cell, "capm"):
+        capms += box
+    assert device.pins["c0.A"][0].bottom > capms.top
+    assert device.pins["c0.B"][0].top < capms.bottom
+    assert all(pin.right < capms.left or pin.left > capms.right for pin in device.pins["c1"])
+    pins = [(name, box) for name, boxes_ in device.pins.items() for box in boxes_]
+    for n, (name, box) in enumerate(pins):
+        for other, second in pins[n + 1:]:
+            assert not box.enlarged(db.DVector(0.139, 0.139)).overlaps(second), (name, other)
+
+
+def test_mim_pattern_nets(layout):
+    device = passives.mim_array(layout, 10, 10, pattern="ABBA")
+    net = plate_nets(device)
+    a, b = (net("met1", device.pins[f"c0.{letter}"][0].center()) for letter in "AB")
+    left, right = (net("met1", box.center()) for box in device.pins["c1"])
+    assert left == right
+    assert len({a, b, left}) == 3
+    tops = [net("capm", box.center()) for box in boxes(device.cell, "capm")]
+    assert tops == [a, b, b, a]
+    assert net("met3", boxes(device.cell, "capm")[0].center()) == left
+
+
+def test_mim_plain_nets(layout):
+    device = passives.mim_array(layout, 10, 10, 2, 2)
+    net = plate_nets(device)
+    top, bottom = net("met1", device.pins["c0"][0].center()), net("met1", device.pins["c1"][0].center())
+    assert top != bottom
+    assert {net("capm", box.center()) for box in boxes(device.cell, "capm")} == {top}
+
+
+@pytest.mark.parametrize("pattern, sheets", [("ABBA", 2), ("AAB", 2), ("ABAB", 2), ("AB", 2)])
+def test_mim_pattern_met4_sheets(layout, pattern, sheets):
+    device = passives.mim_array(layout, 10, 10, pattern=pattern)
+    met4 = db.Region(device.cell.begin_shapes_rec(layout.layer(*kit.layer("met4")))).merged()
+    assert met4.count() == sheets
+    capms = boxes(device.cell, "capm")
+    for (left, first), (right, second) in zip(zip(capms, pattern), zip(capms[1:], pattern[1:])):
+        gap = db.DBox(left.right, left.bottom, right.left, left.top).to_itype(layout.dbu)
+        covered = (db.Region(gap) - met4).is_empty()
+        assert covered == (first == second), (pattern, first, second)
+
+
+def test_mim_pattern_met2_clear_of_pins(layout):
+    device = passives.mim_array(layout, 10, 10, pattern="ABBA")
+    met2 = boxes(device.cell, "met2")
+    assert met2 == sorted(device.params["met2"], key=lambda box: (box.left, box.bottom))
+    for pin in [box for pins in device.pins.values() for box in pins]:
+        assert all(not box.enlarged(db.DVector(0.139, 0.139)).overlaps(pin) for box in met2)
+
+
+def test_mim_least_pair_drawn(layout):
+    device = passives.mim_array(layout, 2, 2, pattern="AB")
+    assert [size(box) for box in boxes(device.cell, "capm")] == [(2.0, 2.0)] * 2
+    assert_pins_on_met1(device)
+
+
+def test_mim_plain_array_tagged(layout):
+    device = passives.mim_array(layout, 10, 10, 2, 2, group="bank")
+    assert [tag for *_, tag, _ in unit_tags(device)] == ["bank/A"] * 4
+    device = passives.mim_array(layout, 10, 10, pattern="CC/CC", group="bank")
+    assert [tag for *_, tag, _ in unit_tags(device)] == ["bank/C"] * 4
+    assert set(device.pins) == {"c0", "c1"}
+
+
+def test_mim_untagged_without_group(layout):
+    for device in (passives.mim_array(layout, 10, 10, 2, 2), passives.mim_array(layout, 10, 10, pattern="ABBA")):
+        assert all(instance.property(UNIT_PROPERTY) is None for instance in device.cell.each_inst())
+
+
+@pytest.mark.parametrize("make", [
+    lambda layout: passives.mim_array(layout, 10, 10, 2, 2),
+    lambda layout: passives.mim(layout, 10, 10),
+    lambda layout: passives.mim_array(layout, 10, 10, 2, 2, group="bank"),
+])
+def test_mim_single_cap_unchanged(layout, make):
+    device = make(layout)
+    assert set(device.pins) == {"c0", "c1"}
+    assert all(len(pins) == 1 for pins in device.pins.values())
+    capm = boxes(device.cell, "capm")
+    assert device.params["area"] == pytest.approx(sum(box.area() for box in capm))
+    assert device.params["area"] == pytest.approx(len(capm) * 100)
+    assert device.pins["c0"][0].bottom > device.pins["c1"][0].top
+    assert len(boxes(device.cell, "met4")) == 1
+
+
+def test_mim_pattern_matches_rows_and_columns(layout):
+    device = passives.mim_array(layout, 10, 10, 1, 4, pattern="ABBA")
+    assert (device.params["rows"], device.params["cols"]) == (1, 4)
+    device = passives.mim_array(layout, 10, 10, pattern="AAA/AAA")
+    assert (device.params["rows"], device.params["cols"]) == (2, 3)
+
+
+@pytest.mark.parametrize("pattern, kwargs, message", [
+    ("ABC", {}, "3 letters"),
+    ("ABCA", {}, "3 letters"),
+    ("AB/BA", {}, "one row only"),
+    ("AA/BB", {}, "one row only"),
+    ("A1BA", {}, "not unit letters"),
+    ("AB BA", {}, "not unit letters"),
+    ("AB\u00e9A", {}, "not unit letters"),
+    ("", {}, "pattern"),
+    (None, {"rows": None, "cols": None}, "whole number"),
+    (5, {}, "pattern"),
+    ("AB/", {}, "empty row"),
+    ("/", {}, "empty row"),
+    ("AA/A", {}, "different lengths"),
+    ("DABBAD", {}, "dummies"),
+    ("ABBA", {"rows": 2}, "disagree"),
+    ("ABBA", {"cols": 3}, "disagree"),
+    ("ABBA", {"rows": True}, "disagree"),
+    ("ABBA", {"cols": 4.0}, "disagree"),
+    ("ABBA", {"group": "a/b"}, "group"),
+    ("ABBA", {"group": ""}, "group"),
+    ("ABBA", {"group": 3}, "group"),
+])
+def test_mim_pattern_refused(layout, pattern, kwargs, message):
+    with pytest.raises(PassiveError, match=message):
+        passives.mim_array(layout, 10, 10, pattern=pattern, **kwargs)
 
 
 # a wrong or damaged kit

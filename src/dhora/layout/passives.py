@@ -463,73 +463,196 @@ def _mim_size(w: float, l: float) -> tuple[int, int]:
     return width, length
 
 
-def _via_row(drawing: Drawing, left: int, right: int, middle: int, layers: tuple[str, ...]):
-    """Stacked vias along a bar, centred on one another and on the bar's middle line."""
+def _via_row(drawing: Drawing, bar: db.Box, layers: tuple[str, ...]):
+    """Stacked vias along a bar's long side, centred on one another and on the bar's middle line."""
     size = {"via": VIA1, "via2": VIA2, "via3": VIA3}
-    for x in fit_row(left + VIA3_END, right - VIA3_END, VIA3, VIA_PITCH - VIA3):
-        centre = x + VIA3 // 2
+    across = bar.width() < bar.height()
+    start, end = (bar.bottom, bar.top) if across else (bar.left, bar.right)
+    middle = bar.center().x if across else bar.center().y
+    for position in fit_row(start + VIA3_END, end - VIA3_END, VIA3, VIA_PITCH - VIA3):
+        centre = position + VIA3 // 2
         for layer in layers:
             half = size[layer] // 2
-            drawing.box(layer, db.Box(centre - half, middle - half, centre + half, middle + half))
+            x, y = (middle, centre) if across else (centre, middle)
+            drawing.box(layer, db.Box(x - half, y - half, x + half, y + half))
 
 
-def mim_array(layout: db.Layout, w: float, l: float, rows: int, cols: int, name: str | None = None) -> Device:
-    """rows x cols cap_mim_m3_1 units of W w and L l (um) on one met3 bottom plate, tops joined on met4.
+def _mim_rows(pattern, rows, cols) -> list[str]:
+    """The rows of a unit pattern, bottom first, or rows x cols of 'A' without one."""
+    if pattern is None:
+        for count, what in ((rows, "rows"), (cols, "columns")):
+            if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+                raise PassiveError(f"{MIM} array needs a whole number of {what} of at least 1, not {count!r}")
+        return ["A" * cols] * rows
+    if not isinstance(pattern, str) or not pattern:
+        raise PassiveError(f"{MIM} array needs a pattern of unit letters such as 'ABBA', not {pattern!r}")
+    lines = pattern.split("/")
+    if not all(lines):
+        raise PassiveError(f"{MIM} array: pattern {pattern!r} has an empty row")
+    bad = sorted({c for c in pattern.replace("/", "") if not (c.isascii() and c.isalpha())})
+    if bad:
+        raise PassiveError(f"{MIM} array: pattern {pattern!r} has characters that are not unit letters: "
+                           f"{' '.join(map(repr, bad))}")
+    if len({len(line) for line in lines}) > 1:
+        raise PassiveError(f"{MIM} array: pattern {pattern!r} has rows of different lengths")
+    if "D" in pattern:
+        raise PassiveError(f"{MIM} array: pattern {pattern!r} has dummies (D), which this generator does not draw")
+    letters = sorted(set(pattern) - {"/"})
+    if len(letters) > 2:
+        raise PassiveError(f"{MIM} array: pattern {pattern!r} has {len(letters)} letters, "
+                           "but at most two capacitors can share one plate")
+    if len(letters) == 2 and len(lines) > 1:
+        raise PassiveError(f"{MIM} array: pattern {pattern!r} has two letters in {len(lines)} rows, "
+                           "but two capacitors are drawn in one row only")
+    for count, what, found in ((rows, "rows", len(lines)), (cols, "columns", len(lines[0]))):
+        if count is not None and (type(count) is not int or count != found):
+            raise PassiveError(f"{MIM} array: {count!r} {what} disagree with the {found} of pattern {pattern!r}")
+    return lines
 
-    Pin 'c0' (top plate) is a met1 bar along the top edge and 'c1' (bottom plate) one along
-    the bottom edge. Each plate comes down to met1 through a row of stacked vias next to its
-    bar: via3, via2 and via1 from a met3 island past the bottom plate for the top plate, via2
-    and via1 for the bottom plate. The cell draws met1, met2, met3, capm, met4 and via1 to
-    via3, and its met2 lies only over those two via rows.
+
+def _mim_tap(drawing: Drawing, capms: db.Box, above: bool) -> tuple[db.Box, db.Box]:
+    """A met3 island past the plate with via3, via2 and via1, met4 over it and a met1 pin bar beyond it.
+
+    Returns the island and the pin bar.
     """
-    for count, what in ((rows, "rows"), (cols, "columns")):
-        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
-            raise PassiveError(f"{MIM} array needs a whole number of {what} of at least 1, not {count!r}")
-    width, length = _mim_size(w, l)
-    drawing = Drawing()
+    if above:
+        bottom = capms.top + CAPM_M3_SPACE
+        row = db.Box(capms.left, bottom, capms.right, bottom + VIA_PAD)
+        bar = db.Box(capms.left, row.top + M1_SPACE, capms.right, row.top + M1_SPACE + BAR)
+    else:
+        top = capms.bottom - CAPM_M3_SPACE
+        row = db.Box(capms.left, top - VIA_PAD, capms.right, top)
+        bar = db.Box(capms.left, row.bottom - M1_SPACE - BAR, capms.right, row.bottom - M1_SPACE)
+    for layer in ("met4", "met3", "met2"):
+        drawing.box(layer, row)
+    drawing.box("met1", row + bar)
+    _via_row(drawing, row, ("via3", "via2", "via"))
+    return row, bar
 
-    # top plates and their via3
-    for row in range(rows):
-        for col in range(cols):
-            capm = db.Box(0, 0, width, length).moved(col * (width + CAPM_SPACE), row * (length + CAPM_SPACE))
-            drawing.box("capm", capm)
-            inner = capm.enlarged(-CAPM_VIA3_ENC, -CAPM_VIA3_ENC)
-            for x in fit_row(inner.left, inner.right, VIA3, VIA3_SPACE):
-                for y in fit_row(inner.bottom, inner.top, VIA3, VIA3_SPACE):
-                    drawing.box("via3", db.Box(x, y, x + VIA3, y + VIA3))
-    capms = drawing.bbox("capm")
+
+def mim_array(layout: db.Layout, w: float, l: float, rows: int | None = None, cols: int | None = None,
+              name: str | None = None, pattern: str | None = None, group: str | None = None) -> Device:
+    """cap_mim_m3_1 units of W w and L l (um) on one met3 bottom plate, rows x cols of them or as in pattern.
+
+    Without a pattern, or with a pattern of one letter (rows bottom first, split by '/'), the
+    array is one capacitor. A met4 sheet joins the top plates to a met3 island above the bottom
+    plate, and pin 'c0' (top plate) is a met1 bar above that island. Pin 'c1' (bottom plate) is a
+    met1 bar along the bottom edge, next to a via2 and via1 row on a widening of the plate.
+
+    A pattern of two letters in one row (e.g. 'ABBA') is two capacitors with a common bottom
+    plate. Every run of neighbouring units of the letter that comes first in the alphabet has
+    its own met4 sheet up to an island above the row (pin 'c0.A'), and every run of the other
+    letter one down to an island below it (pin 'c0.B'). The bottom plate then comes down through
+    via2 and via1 columns at both ends of the row, each with a met1 bar beyond it, and 'c1'
+    lists both bars. Dummies are not drawn.
+
+    Each top plate (capm, its via3 and the met4 over it) is an instance of a unit cell of its
+    letter. With group, every unit instance carries the tag GROUP/LETTER that the centroid
+    check reads. Magic derives its MiM layers from capm and met3 within one cell, so a layout
+    holding these cells must be flattened, or read with 'gds flatglob' naming the unit cells,
+    before Magic extracts it.
+
+    The cell draws met1, met2, met3, capm, met4 and via1 to via3, and its met2 lies only over
+    the via rows, listed in params['met2'].
+    """
+    lines = _mim_rows(pattern, rows, cols)
+    if group is not None and (not isinstance(group, str) or not group or "/" in group):
+        raise PassiveError(f"{MIM} array: group {group!r} must be a name without '/'")
+    width, length = _mim_size(w, l)
+    letters = sorted(set("".join(lines)))
+    rows, cols = len(lines), len(lines[0])
+
+    # one top plate per letter
+    units = {}
+    for letter in letters:
+        unit = Drawing()
+        capm = db.Box(0, 0, width, length)
+        unit.box("capm", capm)
+        unit.box("met4", capm)
+        inner = capm.enlarged(-CAPM_VIA3_ENC, -CAPM_VIA3_ENC)
+        for x in fit_row(inner.left, inner.right, VIA3, VIA3_SPACE):
+            for y in fit_row(inner.bottom, inner.top, VIA3, VIA3_SPACE):
+                unit.box("via3", db.Box(x, y, x + VIA3, y + VIA3))
+        units[letter] = unit
+    places = [(letter, db.Vector(col * (width + CAPM_SPACE), row * (length + CAPM_SPACE)))
+              for row, line in enumerate(lines) for col, letter in enumerate(line)]
+    capms = db.Box()
+    for _, offset in places:
+        capms += db.Box(0, 0, width, length).moved(offset)
     plate = capms.enlarged(CAPM_M3_ENC, CAPM_M3_ENC)
+    drawing = Drawing()
 
     # Each via row's met2 stays one spacing clear of its pin bar, so that a router's met2
     # landing on the bar never meets it.
 
-    # bottom plate, widened below for its via row
-    row_top = capms.bottom - CAPM_VIA2_SPACE - (VIA_PAD - VIA2) // 2
-    bottom_row = db.Box(plate.left, row_top - VIA_PAD, plate.right, row_top)
-    c1 = db.Box(plate.left, bottom_row.bottom - M1_SPACE - BAR, plate.right, bottom_row.bottom - M1_SPACE)
-    drawing.box("met3", plate + bottom_row)
-    drawing.box("met2", bottom_row)
-    drawing.box("met1", bottom_row + c1)
-    _via_row(drawing, bottom_row.left, bottom_row.right, bottom_row.center().y, ("via2", "via"))
+    if len(letters) == 1:
+        # top plates through one met4 sheet
+        top_row, c0 = _mim_tap(drawing, capms, above=True)
+        drawing.box("met4", db.Box(capms.left, capms.bottom, capms.right, top_row.bottom))
 
-    # top plate through met4 to a met3 island above the bottom plate
-    island_bottom = capms.top + CAPM_M3_SPACE
-    top_row = db.Box(capms.left, island_bottom, capms.right, island_bottom + VIA_PAD)
-    c0 = db.Box(capms.left, top_row.top + M1_SPACE, capms.right, top_row.top + M1_SPACE + BAR)
-    drawing.box("met3", top_row)
-    drawing.box("met2", top_row)
-    drawing.box("met1", top_row + c0)
-    drawing.box("met4", db.Box(capms.left, capms.bottom, capms.right, top_row.top))
-    _via_row(drawing, top_row.left, top_row.right, top_row.center().y, ("via3", "via2", "via"))
+        # bottom plate, widened below for its via row
+        row_top = capms.bottom - CAPM_VIA2_SPACE - (VIA_PAD - VIA2) // 2
+        bottom_row = db.Box(plate.left, row_top - VIA_PAD, plate.right, row_top)
+        c1 = db.Box(plate.left, bottom_row.bottom - M1_SPACE - BAR, plate.right, bottom_row.bottom - M1_SPACE)
+        drawing.box("met3", plate + bottom_row)
+        drawing.box("met2", bottom_row)
+        drawing.box("met1", bottom_row + c1)
+        _via_row(drawing, bottom_row, ("via2", "via"))
+        pins = {"c0": [c0], "c1": [c1]}
+        met2 = [bottom_row, top_row]
+    else:
+        # top plates, one letter up and the other down
+        first, second = letters
+        top_row, top_bar = _mim_tap(drawing, capms, above=True)
+        bottom_row, bottom_bar = _mim_tap(drawing, capms, above=False)
+
+        # Neighbours of one letter share one met4 sheet, gaps included. A narrower join across
+        # the 0.84 um gap lies in the halo of both wide plates, which Magic flags as met4.5a.
+        runs = []
+        for letter, offset in places:
+            capm = db.Box(0, 0, width, length).moved(offset)
+            if runs and runs[-1][0] == letter:
+                runs[-1][1] += capm
+            else:
+                runs.append([letter, capm])
+        for letter, span in runs:
+            if letter == first:
+                drawing.box("met4", db.Box(span.left, span.bottom, span.right, top_row.bottom))
+            else:
+                drawing.box("met4", db.Box(span.left, bottom_row.top, span.right, span.top))
+
+        # bottom plate, widened at both ends for its via columns
+        reach = CAPM_VIA2_SPACE + (VIA_PAD - VIA2) // 2
+        columns = [db.Box(capms.left - reach - VIA_PAD, plate.bottom, capms.left - reach, plate.top),
+                   db.Box(capms.right + reach, plate.bottom, capms.right + reach + VIA_PAD, plate.top)]
+        bars = [db.Box(columns[0].left - M1_SPACE - BAR, plate.bottom, columns[0].left - M1_SPACE, plate.top),
+                db.Box(columns[1].right + M1_SPACE, plate.bottom, columns[1].right + M1_SPACE + BAR, plate.top)]
+        drawing.box("met3", plate + columns[0] + columns[1])
+        for column, bar in zip(columns, bars):
+            drawing.box("met2", column)
+            drawing.box("met1", column + bar)
+            _via_row(drawing, column, ("via2", "via"))
+        pins = {f"c0.{first}": [top_bar], f"c0.{second}": [bottom_bar], "c1": bars}
+        met2 = [columns[0], bottom_row, top_row, columns[1]]
 
     keepout = drawing.bbox().enlarged(MIM_MARGIN, MIM_MARGIN)
     shift = db.Vector(-keepout.left, -keepout.bottom)
-    cell = drawing.emit(layout, name or f"mim_{tag(w)}x{tag(l)}_{rows}x{cols}", shift)
-    pins = {"c0": [um(c0, shift)], "c1": [um(c1, shift)]}
+    default = f"{rows}x{cols}" if pattern is None else pattern.replace("/", "_")
+    cell = drawing.emit(layout, name or f"mim_{tag(w)}x{tag(l)}_{default}", shift)
+    cells = {letter: unit.emit(layout, f"{cell.name}_{letter}", shift) for letter, unit in units.items()}
+    for letter, offset in places:
+        instance = cell.insert(db.CellInstArray(cells[letter].cell_index(), db.Trans(offset)))
+        if group is not None:
+            instance.set_property(UNIT_PROPERTY, f"{group}/{letter}")
+
+    counts = {letter: sum(line.count(letter) for line in lines) for letter in letters}
+    pins = {pin: [um(box, shift) for box in boxes] for pin, boxes in pins.items()}
     return Device(cell, MIM, pins, um(keepout, shift),
-                  {"w": w, "l": l, "rows": rows, "cols": cols, "area": rows * cols * w * l,
+                  {"w": w, "l": l, "rows": rows, "cols": cols, "pattern": "/".join(lines),
+                   "units": {(row, col): letter for row, line in enumerate(lines) for col, letter in enumerate(line)},
+                   "area": rows * cols * w * l, "areas": {letter: count * w * l for letter, count in counts.items()},
                    "layers": ("met1", "via", "met2", "via2", "met3", "capm", "via3", "met4"),
-                   "met2": [um(bottom_row, shift), um(top_row, shift)]})
+                   "met2": [um(box, shift) for box in met2]})
 
 
 def mim(layout: db.Layout, w: float, l: float, name: str | None = None) -> Device:
