@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 import pytest
 
@@ -17,6 +19,7 @@ def device(layout, name, width=1.8, height=1.4):
     cell.shapes(met1).insert(gate)
     cell.shapes(met1).insert(drain)
     cell.shapes(layout.layer(*kit.layer("diff"))).insert(db.DBox(0.2, 0.6, width - 0.2, height - 0.6))
+    cell.shapes(layout.layer(*kit.layer("poly"))).insert(db.DBox(width / 2 - 0.1, 0.5, width / 2 + 0.1, height - 0.5))
     return Device(cell, "stub", {"g": [gate], "d": [drain]}, db.DBox(0, 0, width, height))
 
 
@@ -135,46 +138,44 @@ def plan_two_rows(layout, nets, widths=None, spare=1):
     return place_rows(rows, nets, widths=widths, spare=spare, gap=0.5)
 
 
-def test_channel_holds_the_crossing_nets(layout):
+def test_gap_holds_the_crossing_nets(layout):
     nets = {"a": [("m1", "d"), ("m3", "g")], "b": [("m2", "d"), ("m4", "g")], "c": [("m1", "g"), ("m5", "g")]}
     plan = plan_two_rows(layout, nets)
-    middle = plan.channels[1]
-    assert len(middle.tracks) == 4 and sorted(middle.nets) == ["a", "b", "c"]
-    assert plan.channels[0].tracks == [] and plan.channels[2].tracks == []
+    middle = plan.gaps[1]
+    assert middle.tracks == 4
+    assert plan.gaps[0].tracks == 0 and plan.gaps[2].tracks == 0
 
+    # clearance, three pitches and clearance, the first track on the pitch grid
     lower_top = plan.rows[0][1]
     upper_bottom = plan.rows[1][0]
-    assert middle.tracks[0] - lower_top >= TRACK_CLEARANCE - 1e-9
-    assert upper_bottom - middle.tracks[-1] >= TRACK_CLEARANCE - 1e-9
-    for a, b in zip(middle.tracks, middle.tracks[1:]):
-        assert b - a == pytest.approx(TRACK_PITCH)
-    for track in middle.tracks:
-        assert abs(round(track / TRACK_PITCH) * TRACK_PITCH - track) < 1e-9
+    first = math.ceil(round((lower_top + TRACK_CLEARANCE) / TRACK_PITCH, 6)) * TRACK_PITCH
+    assert upper_bottom == pytest.approx(first + 3 * TRACK_PITCH + TRACK_CLEARANCE)
+    assert middle.bottom == pytest.approx(lower_top) and middle.top == pytest.approx(upper_bottom)
     assert all(on_grid(p.x) and on_grid(p.y) for p in plan.placements)
 
 
-def test_channel_grows_with_nets(layout):
+def test_gap_grows_with_nets(layout):
     one = plan_two_rows(layout, {"a": [("m1", "d"), ("m3", "g")]})
     three = plan_two_rows(db.Layout(), {n: [("m1", "d"), ("m3", "g")] for n in "abc"})
-    assert len(three.channels[1].tracks) - len(one.channels[1].tracks) == 2
+    assert three.gaps[1].tracks - one.gaps[1].tracks == 2
     assert three.rows[1][0] - one.rows[1][0] == pytest.approx(2 * TRACK_PITCH)
 
 
 def test_wide_net_takes_more_tracks(layout):
     plan = plan_two_rows(layout, {"vdd": [("m1", "d"), ("m3", "d")]}, widths={"vdd": 1.0}, spare=0)
-    assert len(plan.channels[1].tracks) == tracks_for(1.0)
+    assert plan.gaps[1].tracks == tracks_for(1.0)
 
 
-def test_net_within_one_row_uses_the_channel_above(layout):
+def test_net_within_the_top_row_counts_in_the_gap_below(layout):
     plan = plan_two_rows(layout, {"a": [("m1", "g"), ("m2", "g")], "t": [("m4", "d"), ("m5", "d")]}, spare=0)
-    assert plan.channels[1].nets == ["a", "t"]
+    assert [gap.tracks for gap in plan.gaps] == [0, 2, 0]
 
 
-def test_single_row_gets_a_channel_above(layout):
+def test_single_row_gets_a_gap_above(layout):
     unit = device(layout, "u")
     plan = place_rows([[("a", unit), ("b", unit)]], {"n": [("a", "d"), ("b", "d")]}, spare=0)
-    assert plan.channels[1].nets == ["n"] and len(plan.channels[1].tracks) == 1
-    assert plan.channels[1].tracks[0] >= plan.rows[0][1] + TRACK_CLEARANCE - 1e-9
+    assert [gap.tracks for gap in plan.gaps] == [0, 1]
+    assert plan.gaps[1].top >= plan.rows[0][1] + 2 * TRACK_CLEARANCE - 1e-9
 
 
 def test_rows_do_not_overlap(layout):

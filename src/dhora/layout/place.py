@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -144,25 +144,28 @@ def place_common_centroid(units, pattern, pitch, origin=(0.0, 0.0), group="cc", 
 
 
 @dataclass
-class Channel:
-    """Routing space between two rows; tracks are met1 track centres on the router's grid."""
+class Gap:
+    """Routing room between two rows (or below the first and above the last), in um.
+
+    tracks is the number of met1 tracks that the height holds. The router finds its own
+    paths and does not read the gaps.
+    """
 
     index: int
     bottom: float
     top: float
-    tracks: list[float] = field(default_factory=list)
-    nets: list[str] = field(default_factory=list)
+    tracks: int
 
 
 @dataclass
 class RowPlan:
     placements: list[Placement]
-    channels: list[Channel]
+    gaps: list[Gap]
     rows: list[tuple[float, float]]
 
 
 def tracks_for(width):
-    """met1 tracks that one wire of this width takes in a channel."""
+    """met1 tracks that one wire of this width takes in a gap."""
     if width <= VIA_PAD + 1e-9:
         return 1
     return math.ceil((width + MET_SPACE) / TRACK_PITCH) + 1
@@ -182,7 +185,7 @@ def _moved(placement, dx, dy):
                      _snap(_steps(placement.y + dy, "y")), placement.orientation, placement.group, placement.member)
 
 
-def _channel_of(rows_used, count):
+def _gap_of(rows_used, count):
     low, high = min(rows_used), max(rows_used)
     if low < high:
         return (low + high + 1) // 2
@@ -190,15 +193,15 @@ def _channel_of(rows_used, count):
 
 
 def place_rows(rows, nets=None, widths=None, gap=0.5, spare=1, origin=(0.0, 0.0), align="left"):
-    """Place rows of devices bottom first, with a met1 channel between rows.
+    """Place rows of devices bottom first, with routing room between rows.
 
     Each row is a list of items, an item being (name, Device) or a list of Placements
     already arranged (a matched group), which is moved as one. nets maps a net to its
-    (instance name, terminal) pins; every net with two or more pins gets one trunk in the
-    channel between its lowest and highest row, or next to its row, and each channel gets
-    that many tracks (wide nets take more) plus `spare`. Channel k lies below row k, and
-    channel len(rows) above the top row. gap is the space between keep-outs in a row and
-    between rows with an empty channel.
+    (instance name, terminal) pins. Every net with two or more pins is counted in one gap
+    for tracks_for(width) tracks: the middle one of the rows it joins, or next to its only
+    row (above it, below the top row of several). A gap with any net gets `spare` more. Gap k lies below row k, and gap len(rows)
+    above the top row. gap is the space between keep-outs in a row and the height of a gap
+    that no net needs.
     """
     if align not in ("left", "center"):
         raise PlacementError(f"align must be 'left' or 'center', not {align!r}")
@@ -230,28 +233,25 @@ def place_rows(rows, nets=None, widths=None, gap=0.5, spare=1, origin=(0.0, 0.0)
             items.append(group)
         laid.append(items)
 
-    # one trunk channel for each net
+    # tracks of room in each gap
     count = len(rows)
     demand = [0] * (count + 1)
-    members = [[] for _ in range(count + 1)]
     for net, pins in nets.items():
         unknown = sorted({name for name, _ in pins if name not in names})
         if unknown:
             raise PlacementError(f"net {net} names instances not in any row: {', '.join(unknown)}")
         if len(pins) < 2:
             continue
-        channel = _channel_of({names[name] for name, _ in pins}, count)
-        demand[channel] += tracks_for(widths.get(net, 0.0))
-        members[channel].append(net)
+        demand[_gap_of({names[name] for name, _ in pins}, count)] += tracks_for(widths.get(net, 0.0))
     for k in range(count + 1):
         if demand[k]:
             demand[k] += spare
 
-    # stack rows and channels
+    # stack rows and gaps
     pitch = _steps(TRACK_PITCH, "pitch")
     clearance = _steps(TRACK_CLEARANCE, "clearance")
     placements = []
-    channels = []
+    gaps = []
     spans = []
     widths_of_rows = []
     for items in laid:
@@ -264,12 +264,10 @@ def place_rows(rows, nets=None, widths=None, gap=0.5, spare=1, origin=(0.0, 0.0)
     for k in range(count + 1):
         if demand[k]:
             first = -(-(bottom + clearance) // pitch) * pitch
-            tracks = [first + t * pitch for t in range(demand[k])]
-            top = tracks[-1] + clearance
+            top = first + (demand[k] - 1) * pitch + clearance
         else:
-            tracks = []
             top = bottom + (gap_steps if 0 < k < count else 0)
-        channels.append(Channel(k, _snap(bottom), _snap(top), [_snap(t) for t in tracks], members[k]))
+        gaps.append(Gap(k, _snap(bottom), _snap(top), demand[k]))
         if k == count:
             break
 
@@ -284,4 +282,4 @@ def place_rows(rows, nets=None, widths=None, gap=0.5, spare=1, origin=(0.0, 0.0)
             x += _steps(box.width(), "width") + gap_steps
         spans.append((_snap(top), _snap(top + height)))
         bottom = top + height
-    return RowPlan(placements, channels, spans)
+    return RowPlan(placements, gaps, spans)
