@@ -114,6 +114,7 @@ def test_verify_without_signoff(monkeypatch, capsys):
 def fake_blocks(monkeypatch, build):
     module = types.ModuleType("dhora.layout.blocks")
     module.build = build
+    module.BlockError = type("BlockError", (RuntimeError,), {})
     monkeypatch.setitem(sys.modules, "dhora.layout.blocks", module)
     monkeypatch.setattr(dhora.layout, "blocks", module, raising=False)
 
@@ -121,23 +122,36 @@ def fake_blocks(monkeypatch, build):
 def test_layout_calls_builder(monkeypatch, capsys):
     names = []
 
-    def build(name):
-        names.append(name)
+    def build(name, netlist=None):
+        names.append((name, netlist))
         return "build/gds/bias_ref.gds"
 
     fake_blocks(monkeypatch, build)
     assert cli.main(["layout", "ref"]) == 0
-    assert names == ["ref"]
-    assert capsys.readouterr().out.strip() == "build/gds/bias_ref.gds"
+    assert cli.main(["layout", "ref", "--netlist", "other.spice"]) == 0
+    assert names == [("ref", None), ("ref", "other.spice")]
+    assert capsys.readouterr().out.split() == ["build/gds/bias_ref.gds"] * 2
 
 
 def test_layout_kit_error(monkeypatch, capsys):
-    def build(name):
+    def build(name, netlist=None):
         raise KitError("kit 'nokit' is not supported")
 
     fake_blocks(monkeypatch, build)
     assert cli.main(["layout", "ref"]) == 1
     assert "nokit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "does not exist"),
+    (".subckt bias_ref VIN VREF V1 IBIAS VSS\nXMN1 a x r VSS sky130_fd_pr__nfet_01v8_lvt w=five l=1\n.ends\n", "five"),
+])
+def test_layout_bad_netlist_fails(tmp_path, capsys, text, message):
+    netlist = tmp_path / "bias_ref.spice"
+    if text is not None:
+        netlist.write_text(text)
+    assert cli.main(["layout", "ref", "--netlist", str(netlist)]) == 1
+    assert message in capsys.readouterr().err
 
 
 def test_layout_without_builder(monkeypatch, capsys):

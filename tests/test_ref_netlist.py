@@ -31,6 +31,13 @@ def test_finger_counts():
     assert counts["MP5"] == ref.MIRROR["MP5"]
 
 
+def test_sink_is_one_device_of_fingers():
+    sink = [words for name, words in _devices().items() if name.startswith("XMN1")]
+    assert [words[0] for words in sink] == [f"XMN1_{n}" for n in range(1, ref.SINK.fingers + 1)]
+    assert all(words[1:6] == ["a", "x", "r", "VSS", ref.NFET] for words in sink)
+    assert all(words[6:] == [f"w={ref.SINK.w:g}", f"l={ref.SINK.l:g}"] for words in sink)
+
+
 def test_every_finger_is_a_table_finger():
     for name, words in _devices().items():
         if name.startswith(("XMN2", "XMN3", "XMN4")):

@@ -59,9 +59,11 @@ def _layout(arguments: argparse.Namespace) -> int:
     except ImportError as missing:
         print(f"dhora layout: the block builder cannot be loaded ({missing})", file=sys.stderr)
         return 1
+    from dhora.layout.route import RoutingError
+
     try:
-        written = blocks.build(arguments.name)
-    except KitError as error:
+        written = blocks.build(arguments.name, netlist=arguments.netlist)
+    except (KitError, blocks.BlockError, RoutingError) as error:
         print(f"dhora layout: {error}", file=sys.stderr)
         return 1
     if written is not None:
@@ -136,6 +138,7 @@ def _parser() -> argparse.ArgumentParser:
 
     layout = commands.add_parser("layout", help="draw a block into build/gds/")
     layout.add_argument("name", help="block, e.g. ref")
+    layout.add_argument("--netlist", help="schematic to draw from (default cells/CELL.spice)")
     layout.set_defaults(handler=_layout)
 
     netlist = commands.add_parser("netlist", help="write a block's schematic netlist from its sizes")

@@ -1,9 +1,12 @@
+import functools
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from dhora import kit
-from dhora.layout import devices, passives
+from dhora.layout import devices, passives, schematic
 from dhora.layout.place import Placement, insert, place_common_centroid, place_rows
 from dhora.layout.route import route
 from dhora.sizing import ref
@@ -11,6 +14,14 @@ from dhora.sizing import ref
 BUILD = Path("build/gds")
 
 ALIASES = {"ref": "bias_ref", "bias_ref": "bias_ref"}
+
+# kit files whose subcircuits give the terminal order of each model
+MODEL_FILES = (kit.FET_MODELS, kit.BJT_MODELS, passives.FIXED_RESISTORS)
+
+# terminals that no generator draws; they reach the ring or the substrate around the device
+BODY_TERMINALS = ("b", "sub")
+
+RING_NAMES = {"p": "a p ring", "n": "an n ring"}
 
 
 class BlockError(RuntimeError):
@@ -24,205 +35,438 @@ def _save_options():
     return options
 
 
-def _ringed(layout, name, placements, kind):
-    """Close a tap ring round placements; returns the group with the ring as its last member."""
-    inner = db.DBox()
+# floorplan items
+
+@dataclass(frozen=True)
+class Matched:
+    """Units of netlist devices in one common-centroid row, a pattern letter per unit.
+
+    units maps a letter to a netlist device whose units (the device's name followed by a
+    unit letter or number, in the netlist's order) take that letter's places in turn.
+    Members are reported by letter, or by device name with by_device.
+    """
+
+    group: str
+    pattern: str
+    units: dict[str, str]
+    guard_ring: bool = True
+    by_device: bool = False
+
+    @property
+    def members(self):
+        return [self.units[letter] if self.by_device else letter for letter in self.units]
+
+
+@dataclass(frozen=True)
+class Divider:
+    """A res_xhigh_po array in the order of pattern, with its own p+ ring on net; 'D' is a tied dummy."""
+
+    group: str
+    pattern: str
+    units: dict[str, str]
+    net: str
+
+    @property
+    def members(self):
+        return list(self.units)
+
+    @property
+    def guard_ring(self):
+        return True
+
+
+@dataclass(frozen=True)
+class Meander:
+    """One netlist resistor drawn as equal segments side by side."""
+
+    device: str
+    segments: int
+    orientation: str = "R0"
+
+
+@dataclass(frozen=True)
+class Ring:
+    """A closed tap ring on net around its contents, which sit side by side with keep-outs touching."""
+
+    name: str
+    kind: str
+    net: str
+    contents: tuple
+
+
+@dataclass(frozen=True)
+class Row:
+    contents: tuple
+    gap: float = 0.0
+
+
+@dataclass(frozen=True)
+class Floorplan:
+    cell: str
+    rows: tuple
+    substrate: str
+    gap: float = 1.0
+
+    def walk(self, items=None):
+        for item in self.rows if items is None else items:
+            if isinstance(item, tuple):
+                yield from self.walk(item)
+            elif isinstance(item, (Ring, Row)):
+                yield item
+                yield from self.walk(item.contents)
+            else:
+                yield item
+
+    def groups(self):
+        return {item.group: {"members": item.members, "guard_ring": item.guard_ring}
+                for item in self.walk() if isinstance(item, (Matched, Divider))}
+
+
+# bias_ref, rows bottom first
+
+CORE_MIRROR = Matched("core_mirror", "FFFFFCCEABBAECCFFFFF", {"A": "MP1", "B": "MP2", "C": "MP3", "E": "MP4", "F": "MP5"})
+COMPOSITE_PAIR = Matched("composite_pair", "BABABABABAB", {"A": "MN2", "B": "MN3"}, by_device=True)
+DIVIDER = Divider("divider", "DTTTTTTBTBTTTTTTD", {"T": "RT", "B": "RD"}, "VSS")
+
+BIAS_REF = Floorplan("bias_ref", substrate="VSS", rows=(
+    # junctions, the core resistor turned heads up, and the divider across e2
+    (Row(("Q1", "Q2", "Q3")), Ring("rb", "p", "VSS", (Meander("RB", 2, "MX"),)), DIVIDER),
+    (Ring("pair", "p", "VSS", (COMPOSITE_PAIR,)),),
+    # other nfets, then the mirror with MP6 and the MP7 stack beside it, their wells merged
+    (Ring("nfets", "p", "VSS", ("MN1", "MN4", "MN6", "MS1")),
+     Row((Ring("mirror", "n", "VIN", (CORE_MIRROR,)), Ring("pfets", "n", "VIN", ("MP6", "MP7"))))),
+))
+
+FLOORPLANS = {"bias_ref": BIAS_REF}
+NETLISTS = {"bias_ref": ref.NETLIST}
+
+
+# kit terminal order
+
+@functools.lru_cache(maxsize=8)
+def _subckt_ports(path, stamp):
+    ports = {}
+    for name, words in re.findall(r"^\s*\.subckt\s+(\S+)(.*)$", path.read_text(), re.IGNORECASE | re.MULTILINE):
+        ports[name.lower()] = tuple(word for word in words.split() if "=" not in word)
+    return ports
+
+
+def kit_terminals(model):
+    """Terminal names of a kit model in netlist order, e.g. ('c', 'b', 'e') for a pnp."""
+    for relative in MODEL_FILES:
+        path = kit.kit_file(relative)
+        status = path.stat()
+        found = _subckt_ports(path, (status.st_mtime_ns, status.st_size)).get(model.lower())
+        if found:
+            return found
+    raise BlockError(f"no subcircuit {model} in the kit's model files")
+
+
+# building
+
+@dataclass
+class _Body:
+    placement: str
+    pin: str
+    kind: str
+    net: str
+
+
+@dataclass
+class _Placed:
+    """A netlist device in a placement; pins maps its terminals to drawn pins where they are not alike."""
+
+    device: schematic.Device
+    placement: str
+    pins: dict | None
+    body: _Body | None
+
+
+def _shifted(placements, dx, dy):
+    return [Placement(p.name, p.device, round(p.x + dx, 3), round(p.y + dy, 3), p.orientation, p.group, p.member)
+            for p in placements]
+
+
+def _bbox(placements):
+    box = db.DBox()
     for placement in placements:
-        inner += placement.keepout
-    ring = devices.tap_ring(layout, inner, kind, name=f"{name}_ring")
-    keepout = ring.keepout
-    return placements + [Placement(f"{name}_ring", ring, keepout.left, keepout.bottom)]
+        box += placement.keepout
+    return box
 
 
-def _row(placements, gap=0.0, x=0.0, y=0.0, centred=False):
-    """Placements side by side at `gap` um between keep-outs, bottoms or centres aligned."""
-    tallest = max(device.keepout.height() for _, device in placements)
+def _side_by_side(groups, gap):
+    """Lists of placements put left to right, keep-outs gap apart and bottoms on y = 0."""
     laid = []
-    for name, device in placements:
-        lift = (tallest - device.keepout.height()) / 2 if centred else 0.0
-        laid.append(Placement(name, device, round(x, 3), round(y + lift, 3)))
-        x += device.keepout.width() + gap
+    x = 0.0
+    for group in groups:
+        box = _bbox(group)
+        laid += _shifted(group, x - box.left, -box.bottom)
+        x += box.width() + gap
     return laid
 
 
-# bias_ref
-
-# core mirror and its outputs, one row of equal pfet units, all centroids at the middle:
-# A = MP1, B = MP2, C = MP3, E = MP4, F = MP5 (IBIAS)
-MIRROR_PATTERN = "FFFFFCCEABBAECCFFFFF"
-MIRROR_MEMBERS = {"A": "MP1", "B": "MP2", "C": "MP3", "E": "MP4", "F": "MP5"}
-
-# composite pair, A = MN2 (series), B = MN3 (parallel)
-COMPOSITE_PATTERN = "BABABABABAB"
-COMPOSITE_MEMBERS = {"A": "MN2", "B": "MN3"}
-
-# divider across e2, T = RT, B = RD, dummies at both ends
-DIVIDER_PATTERN = "DTTTTTTBTBTTTTTTD"
-DIVIDER_MEMBERS = {"T": "RT", "B": "RD"}
-
-RB_SEGMENTS = 2
+def _needed_ring(model):
+    return "n" if model == devices.PFET else "p"
 
 
-def bias_ref_groups():
-    return {
-        "core_mirror": {"members": list(MIRROR_MEMBERS), "guard_ring": True},
-        "composite_pair": {"members": list(COMPOSITE_MEMBERS.values()), "guard_ring": True},
-        "divider": {"members": list(DIVIDER_MEMBERS), "guard_ring": True},
-    }
+def _meander_pins(position, k):
+    """Pins of the k-th unit of one letter at array position; units alternate ends, the first entered from above."""
+    top, bottom = f"u{position}.r1", f"u{position}.r0"
+    return {"r0": top, "r1": bottom} if k % 2 == 0 else {"r0": bottom, "r1": top}
 
 
-def _mos(layout, model, size):
-    return devices.mos(layout, model, size.w, size.l, size.fingers)
+class _Builder:
+    def __init__(self, floorplan, subckt):
+        self.floorplan = floorplan
+        self.subckt = subckt
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(floorplan.cell)
+        self.placed = []
+        self.bodies = []
+        self.claimed = {}
+        self.drawn = {}
+
+    # netlist devices
+
+    def units(self, name):
+        """The netlist device name, or else its units name + letter or number, in netlist order."""
+        known = self.subckt.devices
+        if name in known:
+            found = [known[name]]
+        else:
+            unit = re.compile(rf"{re.escape(name)}(?:[a-z]|\d+)")
+            found = [device for key, device in known.items() if unit.fullmatch(key)]
+        if not found:
+            raise BlockError(f"the floorplan places {name}, which netlist {self.subckt.path} does not have")
+        for device in found:
+            if device.name in self.claimed:
+                raise BlockError(f"{device.name} is placed twice, as {self.claimed[device.name]} and as {name}")
+            self.claimed[device.name] = name
+        return found
+
+    def _allowed(self, device, params, fingers=False):
+        extra = sorted(set(device.params) - set(params))
+        if extra:
+            raise BlockError(f"{device.name} ({device.model}) has parameters {', '.join(extra)}, which are not drawn")
+        missing = sorted(set(params) - set(device.params))
+        if missing:
+            raise BlockError(f"{device.name} ({device.model}) has no {', '.join(missing)}")
+        if device.fingers > 1 and not fingers:
+            raise BlockError(f"{device.name} ({device.model}) has {device.fingers} fingers; only a MOS has fingers")
+
+    def draw(self, device, segments=1):
+        """The generator's cell of a netlist device; equal devices share one."""
+        model = device.model
+        if model in (devices.NFET, devices.PFET):
+            self._allowed(device, ("w", "l"), fingers=True)
+            key = (model, device.w, device.l, device.fingers)
+            make = lambda: devices.mos(self.layout, model, device.w, device.l, device.fingers)
+        elif model.startswith(devices.PNP + "_"):
+            self._allowed(device, ())
+            key = (model,)
+            make = lambda: devices.pnp(self.layout, model.removeprefix(devices.PNP + "_"))
+        elif model.startswith(passives.XHIGH + "_"):
+            self._allowed(device, ("l",))
+            width = passives.xhigh_model_width(model)
+            key = (model, device.l, segments)
+            make = lambda: passives.res_series(self.layout, width, device.l, segments)
+        else:
+            raise BlockError(f"{device.name}: no generator draws {model}")
+        if key not in self.drawn:
+            try:
+                self.drawn[key] = make()
+            except (ValueError, kit.KitError) as error:
+                raise BlockError(f"{device.name}: {error}") from None
+        return self.drawn[key]
+
+    def record(self, device, placement, pins, body):
+        self.placed.append(_Placed(device, placement, pins, body))
+
+    # floorplan items, each laid out with its lower left keep-out corner near (0, 0)
+
+    def lay(self, item, body):
+        if isinstance(item, str):
+            laid = []
+            for device in self.units(item):
+                drawn = self.draw(device)
+                self.record(device, device.name, None, body)
+                laid.append([Placement(device.name, drawn, 0.0, 0.0)])
+            return _side_by_side(laid, 0.0)
+        if isinstance(item, Row):
+            return _side_by_side([self.lay(part, body) for part in item.contents], item.gap)
+        if isinstance(item, Ring):
+            return self.ring(item)
+        if isinstance(item, Matched):
+            return self.matched(item, body)
+        if isinstance(item, Meander):
+            (device,) = self.units(item.device)
+            drawn = self.draw(device, item.segments)
+            self.record(device, device.name, None, body)
+            return [Placement(device.name, drawn, 0.0, 0.0, item.orientation)]
+        if isinstance(item, Divider):
+            return self.divider(item)
+        raise BlockError(f"floorplan item {item!r} is not a device name, Row, Ring, Matched, Meander or Divider")
+
+    def ring(self, item):
+        if item.kind not in ("p", "n"):
+            raise BlockError(f"ring {item.name}: kind must be 'p' or 'n', not {item.kind!r}")
+        if item.kind == "p" and item.net != self.floorplan.substrate:
+            raise BlockError(f"ring {item.name}: a p+ ring sits in the substrate, {self.floorplan.substrate}, "
+                             f"not on {item.net}")
+        name = f"{item.name}_ring"
+        body = _Body(name, "b", item.kind, item.net)
+        self.bodies.append(body)
+        inside = _side_by_side([self.lay(part, body) for part in item.contents], 0.0)
+        ring = devices.tap_ring(self.layout, _bbox(inside), item.kind, name=name)
+        keepout = ring.keepout
+        return inside + [Placement(name, ring, keepout.left, keepout.bottom)]
+
+    def _letter_units(self, item):
+        stray = sorted(set(item.pattern) - set(item.units) - ({"D"} if isinstance(item, Divider) else set()))
+        if stray:
+            raise BlockError(f"{item.group}: pattern {item.pattern} has letters {', '.join(stray)} with no device")
+        units = {}
+        for letter, name in item.units.items():
+            units[letter] = self.units(name)
+            if item.pattern.count(letter) != len(units[letter]):
+                raise BlockError(f"{item.group}: pattern {item.pattern} has {item.pattern.count(letter)} units "
+                                 f"of {name}, the netlist {len(units[letter])}")
+        return units
+
+    def matched(self, item, body):
+        units = self._letter_units(item)
+        cells = {}
+        for letter, found in units.items():
+            drawn = {id(self.draw(device)): self.draw(device) for device in found}
+            if len(drawn) > 1:
+                raise BlockError(f"{item.group}: units of {item.units[letter]} differ in model, w, l or fingers")
+            cells[letter] = next(iter(drawn.values()))
+        pitch = next(iter(cells.values())).keepout.width()
+        placements = place_common_centroid(cells, item.pattern, pitch, group=item.group)
+        taken = {letter: 0 for letter in units}
+        for placement in placements:
+            letter = placement.member
+            device = units[letter][taken[letter]]
+            taken[letter] += 1
+            placement.name = device.name
+            placement.member = item.units[letter] if item.by_device else letter
+            self.record(device, device.name, None, body)
+        return placements
+
+    def divider(self, item):
+        units = self._letter_units(item)
+        everyone = [device for found in units.values() for device in found]
+        for device in everyone:
+            self._allowed(device, ("l",))
+        models = sorted({device.model for device in everyone})
+        if len(models) > 1:
+            raise BlockError(f"{item.group}: units of {', '.join(models)} cannot share one array")
+        lengths = {}
+        for letter, found in units.items():
+            values = sorted({device.l for device in found})
+            if len(values) > 1:
+                raise BlockError(f"{item.group}: units of {item.units[letter]} differ in l ({', '.join(map(str, values))})")
+            lengths[letter] = values[0]
+        lengths["D"] = max(lengths.values())
+        try:
+            drawn = passives.res_array(self.layout, passives.xhigh_model_width(models[0]), lengths, item.pattern,
+                                       name=f"xres_{item.group}", tie_dummies="D" in item.pattern, group=item.group)
+        except (ValueError, kit.KitError) as error:
+            raise BlockError(f"{item.group}: {error}") from None
+
+        body = _Body(item.group, "sub", "p", item.net)
+        self.bodies.append(body)
+        taken = {letter: 0 for letter in units}
+        for position, letter in enumerate(item.pattern):
+            if letter == "D":
+                continue
+            k = taken[letter]
+            taken[letter] += 1
+            self.record(units[letter][k], item.group, _meander_pins(position, k), body)
+        return [Placement(item.group, drawn, 0.0, 0.0)]
+
+    # nets
+
+    def nets(self, placements):
+        drawn = {p.name: p.device for p in placements}
+        nets = {}
+        for placed in self.placed:
+            device = placed.device
+            terminals = kit_terminals(device.model)
+            if len(terminals) != len(device.nets):
+                raise BlockError(f"{device.name} has {len(device.nets)} nets, but {device.model} has the terminals "
+                                 f"{' '.join(terminals)}")
+            for terminal, net in zip(terminals, device.nets):
+                pin = terminal if placed.pins is None else placed.pins.get(terminal)
+                if pin in drawn[placed.placement].pins:
+                    nets.setdefault(net, []).append((placed.placement, pin))
+                elif terminal in BODY_TERMINALS:
+                    self._body(device, terminal, net, placed.body)
+                else:
+                    raise BlockError(f"{device.name}: terminal {terminal} of {device.model} is not drawn")
+        for body in self.bodies:
+            nets.setdefault(body.net, []).append((body.placement, body.pin))
+        return nets
+
+    def _body(self, device, terminal, net, body):
+        kind = _needed_ring(device.model)
+        if body is None:
+            if kind == "n":
+                raise BlockError(f"{device.name} ({device.model}) needs {RING_NAMES[kind]} in its well, "
+                                 f"and none is around it")
+            if net != self.floorplan.substrate:
+                raise BlockError(f"{device.name}: {terminal} is on {net}, but it sits in the substrate, "
+                                 f"{self.floorplan.substrate}")
+            return
+        if body.kind != kind:
+            raise BlockError(f"{device.name} ({device.model}) needs {RING_NAMES[kind]}, but sits in the "
+                             f"{body.kind} ring {body.placement}")
+        if net != body.net:
+            raise BlockError(f"{device.name}: {terminal} is on {net}, but its ring {body.placement} is on {body.net}")
+
+    def build(self, out):
+        rows = [[self.lay(item, None) for item in row] for row in self.floorplan.rows]
+        unplaced = [name for name in self.subckt.devices if name not in self.claimed]
+        if unplaced:
+            raise BlockError(f"netlist {self.subckt.path} has devices that the floorplan does not place: "
+                             f"{', '.join(unplaced)}")
+        every = [p for row in rows for item in row for p in item]
+        nets = self.nets(every)
+
+        widths = {}
+        plan = place_rows(rows, nets=nets, widths=widths, gap=self.floorplan.gap, align="center")
+        placed = {p.name: p for p in plan.placements}
+        insert(self.top, plan.placements)
+
+        pins = {}
+        for net, terminals in nets.items():
+            pins[net] = [box for name, terminal in terminals for box in placed[name].pins(terminal)]
+        keepouts = [p.keepout for p in plan.placements if not p.name.endswith("_ring")]
+        route(self.layout, self.top, pins, keepouts, widths)
+
+        # port labels, each on the first pin of its net
+        label = self.layout.layer(*kit.layer("met1.label"))
+        pin_layer = self.layout.layer(*kit.layer("met1.pin"))
+        for port in self.subckt.ports:
+            if not pins.get(port):
+                raise BlockError(f"port {port} of {self.subckt.name} has no pin in the layout")
+            box = pins[port][0]
+            self.top.shapes(pin_layer).insert(box)
+            self.top.shapes(label).insert(db.DText(port, box.center().x, box.center().y))
+
+        out.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(out), _save_options())
+        return out
 
 
-def _counted(pattern, members, counts):
-    """Refuse a pattern whose unit counts differ from the sizing."""
-    for letter, member in members.items():
-        if pattern.count(letter) != counts[member]:
-            raise BlockError(f"pattern {pattern} has {pattern.count(letter)} units of {member}, "
-                             f"the sizing {counts[member]}")
-
-
-def _series(units, first, last, inner):
-    """Nets of units in series from first to last: {net: [(instance, pin)]}.
-
-    units are (instance, pin toward first, pin toward last); the inner nodes are those of ref.chain.
-    """
-    nets = {}
-    for (instance, into, out), (a, b) in zip(units, ref.chain(first, last, len(units), inner)):
-        nets.setdefault(a, []).append((instance, into))
-        nets.setdefault(b, []).append((instance, out))
-    return nets
-
-
-def _meander(instance, prefixes):
-    """Resistor units of one array joined alternately below and above, first entered from above."""
-    return [(instance, prefix + ("r1" if k % 2 == 0 else "r0"), prefix + ("r0" if k % 2 == 0 else "r1"))
-            for k, prefix in enumerate(prefixes)]
-
-
-def _merge(*parts):
-    nets = {}
-    for part in parts:
-        for net, pins in part.items():
-            nets.setdefault(net, []).extend(pins)
-    return nets
-
-
-def build_bias_ref(out=None):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("bias_ref")
-
-    # pfets: mirror row, start-up pull and the MP7 stack
-    _counted(MIRROR_PATTERN, MIRROR_MEMBERS, ref.MIRROR)
-    unit = _mos(layout, ref.PFET, ref.MIRROR_UNIT)
-    mirror = place_common_centroid({letter: unit for letter in MIRROR_MEMBERS}, MIRROR_PATTERN,
-                                   unit.keepout.width(), group="core_mirror")
-    for placement in mirror:
-        index = int(placement.name[len("core_mirror_") + 1:])
-        placement.name = f"{MIRROR_MEMBERS[placement.member]}{ref.UNIT_LETTERS[index]}"
-    ix = _mos(layout, ref.PFET, ref.IX_UNIT)
-    stack = [(f"MP7{ref.UNIT_LETTERS[n]}", ix) for n in range(ref.MP7_UNITS)]
-    right = max(p.keepout.right for p in mirror)
-    pfets = mirror + _row([("MP6", _mos(layout, ref.PFET, ref.MP6))] + stack, x=right)
-    pfets = _ringed(layout, "pfets", pfets, "n")
-
-    # composite pair in its own ring
-    _counted(COMPOSITE_PATTERN, COMPOSITE_MEMBERS, {"MN2": ref.MN2_UNITS, "MN3": ref.MN3_UNITS})
-    composite = _mos(layout, ref.NFET, ref.COMPOSITE_UNIT)
-    pair = place_common_centroid({letter: composite for letter in COMPOSITE_MEMBERS}, COMPOSITE_PATTERN,
-                                 composite.keepout.width(), group="composite_pair")
-    for placement in pair:
-        index = int(placement.name[len("composite_pair_") + 1:])
-        placement.member = COMPOSITE_MEMBERS[placement.member]
-        placement.name = f"{placement.member}{ref.UNIT_LETTERS[index]}"
-    pair = _ringed(layout, "pair", pair, "p")
-
-    # other nfets: core sink, MN4 stack, start-up
-    diode = _mos(layout, ref.NFET, ref.DIODE_UNIT)
-    nfets = _row([("MN1", _mos(layout, ref.NFET, ref.SINK))]
-                 + [(f"MN4{ref.UNIT_LETTERS[n]}", diode) for n in range(ref.MN4_UNITS)]
-                 + [("MN6", _mos(layout, ref.NFET, ref.MN6)), ("MS1", _mos(layout, ref.NFET, ref.MS1))])
-    nfets = _ringed(layout, "nfets", nfets, "p")
-
-    # junctions, the core resistor turned heads up, and the divider
-    if passives.xhigh_model_width(ref.RT.model) != ref.DIVIDER_W or passives.xhigh_model_width(ref.RD.model) != ref.DIVIDER_W:
-        raise BlockError(f"divider units of {ref.RT.model} and {ref.RD.model} differ from {ref.DIVIDER_W} um")
-    pnp = devices.pnp(layout, ref.PNP.removeprefix(devices.PNP + "_"))
-    junctions = _row([(f"Q{n}", pnp) for n in (1, 2, 3)])
-    resistor = passives.res_series(layout, passives.xhigh_model_width(ref.RB.model), ref.RB.l, RB_SEGMENTS, name="xres_core")
-    x = max(p.keepout.right for p in junctions) + 1.0
-    core = _ringed(layout, "rb", [Placement("RB", resistor, x, 0.0, "MX")], "p")
-    lengths = {"D": max(ref.RT.l, ref.RD.l), "T": ref.RT.l, "B": ref.RD.l}
-    _counted(DIVIDER_PATTERN, DIVIDER_MEMBERS, {"RT": ref.RT_UNITS, "RD": ref.RD_UNITS})
-    divider = passives.res_array(layout, ref.DIVIDER_W, lengths, DIVIDER_PATTERN, name="xres_divider",
-                                 tie_dummies=True, group="divider")
-    x = max(p.keepout.right for p in core) + 1.0
-    bottom = junctions + core + [Placement("RDIV", divider, x, 0.0)]
-
-    mirror_units = [p.name for p in mirror]
-    mn2_units = [f"MN2{ref.UNIT_LETTERS[n]}" for n in range(ref.MN2_UNITS)]
-    mn3_units = [f"MN3{ref.UNIT_LETTERS[n]}" for n in range(ref.MN3_UNITS)]
-    mn4_units = [f"MN4{ref.UNIT_LETTERS[n]}" for n in range(ref.MN4_UNITS)]
-    gates = mn2_units + mn3_units + mn4_units
-    positions = {letter: [f"u{n}." for n, unit_letter in enumerate(DIVIDER_PATTERN) if unit_letter == letter]
-                 for letter in DIVIDER_MEMBERS}
-
-    def drains(member):
-        return [(name, "d") for name in mirror_units if name.startswith(member)]
-
-    nets = _merge(
-        {
-            "VIN": [(name, "s") for name in mirror_units] + [(name, "d") for name in mn3_units]
-                   + [("MP6", "s"), ("pfets_ring", "b")],
-            "VSS": [("nfets_ring", "b"), ("pair_ring", "b"), ("rb_ring", "b"), ("RDIV", "sub"),
-                    ("Q1", "c"), ("Q2", "c"), ("Q3", "c"), ("Q1", "b"), ("Q2", "b"), ("RB", "r1"),
-                    ("MN6", "s"), ("MS1", "s")],
-            "a": [(name, "g") for name in mirror_units + [p for p, _ in stack]] + drains("MP1")
-                 + [("MN1", "d"), ("MS1", "d")],
-            "x": drains("MP2") + [("MN1", "g"), ("Q1", "e"), ("MN6", "g")],
-            "r": [("MN1", "s"), ("RB", "r0")],
-            "e2": drains("MP3") + [("Q2", "e"), ("Q3", "b")],
-            "V1": drains("MP4") + [("Q3", "e"), ("MP6", "g")],
-            "VREF": [(name, "s") for name in mn3_units],
-            "IBIAS": drains("MP5"),
-            "s": [("MP6", "d"), ("MN6", "d"), ("MS1", "g")],
-            "g": [(name, "g") for name in gates],
-        },
-        _series([(name, "s", "d") for name in mn2_units], "t", "VREF", "c"),
-        _series([(name, "d", "s") for name in mn4_units], "g", "t", "h"),
-        _series([(name, "d", "s") for name, _ in stack], "g", "VIN", "k"),
-        _series(_meander("RDIV", positions["T"]), "e2", "t", "d"),
-        _series(_meander("RDIV", positions["B"]), "t", "VSS", "b"),
-    )
-    widths = {}
-    plan = place_rows([[bottom], [pair], [nfets, pfets]], nets=nets, widths=widths, gap=1.0, align="center")
-    placed = {p.name: p for p in plan.placements}
-    insert(top, plan.placements)
-
-    pins = {}
-    for net, terminals in nets.items():
-        pins[net] = [box for name, terminal in terminals for box in placed[name].pins(terminal)]
-    keepouts = [p.keepout for p in plan.placements if not p.name.endswith("_ring")]
-    route(layout, top, pins, keepouts, widths)
-
-    # port labels
-    label = layout.layer(*kit.layer("met1.label"))
-    pin_layer = layout.layer(*kit.layer("met1.pin"))
-    for port in ("VIN", "VREF", "V1", "IBIAS", "VSS"):
-        box = pins[port][0]
-        top.shapes(pin_layer).insert(box)
-        top.shapes(label).insert(db.DText(port, box.center().x, box.center().y))
-
-    out = Path(out or BUILD / "bias_ref.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out), _save_options())
-    return out
-
-
-BUILDERS = {"bias_ref": build_bias_ref}
-GROUPS = {"bias_ref": bias_ref_groups}
+def draw(floorplan, netlist, out):
+    """Lay out floorplan with the devices and nets of its cell in the netlist; returns out."""
+    try:
+        subckt = schematic.read_subckt(netlist, floorplan.cell)
+    except schematic.SchematicError as error:
+        raise BlockError(str(error)) from None
+    return _Builder(floorplan, subckt).build(Path(out))
 
 
 def _cell(name):
@@ -234,8 +478,9 @@ def _cell(name):
 
 def matched_groups(name):
     cell = _cell(name)
-    return cell, GROUPS[cell]()
+    return cell, FLOORPLANS[cell].groups()
 
 
-def build(name, out=None):
-    return BUILDERS[_cell(name)](out)
+def build(name, out=None, netlist=None):
+    cell = _cell(name)
+    return draw(FLOORPLANS[cell], netlist or NETLISTS[cell], out or BUILD / f"{cell}.gds")

@@ -1,8 +1,8 @@
 """bias_ref: the chosen sizes of the reference core and its schematic netlist.
 
-The schematic (cells/bias_ref.spice) and the layout (dhora.layout.blocks) both read the
-sizes below, so that a finger drawn is a finger simulated. ``write_netlist`` writes the
-schematic; ``dhora netlist ref`` calls it.
+``write_netlist`` writes the schematic (cells/bias_ref.spice) from the sizes below, and
+``dhora netlist ref`` calls it. The layout (dhora.layout.blocks) takes its devices and nets
+from that schematic, so that a finger drawn is a finger simulated.
 """
 from dataclasses import dataclass
 from pathlib import Path
@@ -89,8 +89,7 @@ def netlist_lines() -> list[str]:
         for n in range(count):
             lines += _mos(f"{name}{UNIT_LETTERS[n]}", drains[name], "a", "VIN", "VIN", PFET, MIRROR_UNIT)
     lines += ["", "* core sink, degenerated so that the current follows (VEB - VGS)/RB"]
-    for n in range(SINK.fingers):
-        lines += _mos(f"MN1{UNIT_LETTERS[n]}", "a", "x", "r", "VSS", NFET, Mos(SINK.w, SINK.l))
+    lines += _mos("MN1", "a", "x", "r", "VSS", NFET, SINK)
     lines += [f"XRB r VSS VSS {RB.model} l={RB.l:g}",
               f"XQ1 VSS VSS x {PNP}",
               "",

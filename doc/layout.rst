@@ -1,0 +1,65 @@
+Block layout
+============
+
+A block is drawn from its schematic netlist, the same file that LVS compares against (``cells/CELL.spice``). ``dhora layout ref`` reads ``cells/bias_ref.spice``, draws every device with the project's generators, places them by the block's floorplan, wires every net with the two-metal router and writes ``build/gds/bias_ref.gds``. ``--netlist FILE`` draws from another netlist. A change of a size or a net in the schematic reaches the layout with no edit of the layout code. The code is ``dhora.layout.blocks``, and the layout check that follows is described in *Layout check*.
+
+Netlist
+-------
+
+``dhora.layout.schematic`` reads the block's ``.subckt``. Each ``X`` line is one device, whose terminals follow the order of the kit's subcircuit for its model (nfet and pfet d g s b, pnp c b e, res_xhigh_po r0 r1 substrate). Instances named ``X<DEVICE>_<n>`` are the fingers of one device with as many fingers, as ``dhora netlist`` writes them. Units of one matched device carry a letter or a number after the device name (``MP1a``, ``MP1b``, ``RT1`` to ``RT13``) and are placed in the netlist's order.
+
+The reader and the builder stop with an error, and no GDS is written, on any of these:
+
+- a missing file or subcircuit, a line that cannot be read, a repeated instance name, or a parameter that is not a plain number (``2u`` is refused)
+- fingers of one device that differ in nets, model or size, or that are numbered with a gap
+- a device that the floorplan does not place, or a floorplan name that the netlist lacks
+- a common-centroid pattern whose count of a letter differs from the netlist's count of that device's units
+- a model that no generator draws, or a parameter that the generator does not draw
+- a pfet outside an n+ ring, or a device whose body net differs from the net of the ring around it (an nfet or resistor outside a ring must have its body on the substrate net)
+
+Floorplan
+---------
+
+The floorplan is the part of a block that the netlist does not hold: the rows, the rings, and the common-centroid patterns with the netlist device behind each letter. Each matched group is declared once, with its pattern, and the layout check reads its group list from the same declaration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Drawn as
+   * - device name
+     - the device, or its units side by side in the netlist's order
+   * - ``Row``
+     - its contents left to right, keep-outs touching or a stated gap apart
+   * - ``Ring``
+     - a closed p+ or n+ tap ring on a stated net around its contents
+   * - ``Matched``
+     - the units of several devices in one common-centroid row, tagged for the layout check
+   * - ``Divider``
+     - a res_xhigh_po array in the pattern's order with its own p+ ring and tied dummies (``D``)
+   * - ``Meander``
+     - one resistor as equal segments side by side
+
+The resistor units of a ``Divider`` are joined in the netlist's order. The first unit of a letter is entered at its top head, and the next at the head where the previous one left, so the series chain meanders along the row.
+
+Rows and routing room
+---------------------
+
+``place_rows()`` stacks the floorplan's rows bottom first and centres them. Each net with two or more pins is counted in one gap, the middle one of the rows it joins, or the gap next to its only row. A gap holds as many met1 tracks as its nets need (more for a wide net), plus one spare. The router finds its own paths on a grid over the whole block and does not read the gaps. They only set the room between rows.
+
+bias_ref
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - 1
+     - Q1 to Q3, RB (two segments) in its own p+ ring, the divider DTTTTTTBTBTTTTTTD in its own p+ ring
+   * - 2
+     - The composite pair BABABABABAB (A = MN2 unit, B = MN3 unit) in its own p+ ring
+   * - 3
+     - MN1, MN4, MN6 and MS1 in a p+ ring; the core mirror FFFFFCCEABBAECCFFFFF (A = MP1, B = MP2, C = MP3, E = MP4, F = MP5) in its own n+ ring; MP6 and the MP7 stack in a second n+ ring
+
+The two n+ rings of row 3 sit with their keep-outs touching, so their n-wells merge. A gap of 1 um between them would leave two wells closer than the n-well spacing (1.27 um). The block is 433.1 x 166.4 um (72,059 um² in the signoff run of 2026-12-23).

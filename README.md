@@ -29,8 +29,8 @@ python3 -m pip install -e '.[test]' && make test
 | `python3 -m dhora.bench_lut --jobs 2` | Times the table build against one ngspice process per device, L and temperature, checks that both give the same tables and writes `doc/lut_benchmark.rst` (about 45 minutes on two cores; not part of CI) |
 | `dhora netlist ref` | Writes the schematic `cells/bias_ref.spice` from the sizes in `dhora.sizing.ref` |
 | `signoff sim signoff/vref_study.toml BENCH --schematic` | The VREF study's runs, at the specification's corners and two crossings; `-D schematic=study/bias_ref_attemptN.spice` runs an earlier attempt (doc/vref_study.rst) |
-| `dhora layout NAME` | Draws a block into `build/gds/` (`ref` gives `bias_ref.gds`) |
-| `dhora check NAME` | Centroid and guard ring check of the matched groups in a drawn block |
+| `dhora layout NAME` | Draws a block from its schematic netlist into `build/gds/` (`ref` reads `cells/bias_ref.spice` and gives `bias_ref.gds`); `--netlist FILE` draws from another netlist (doc/layout.rst) |
+| `dhora check NAME` | Centroid and guard ring check of the matched groups in a drawn block, with the groups that the block's floorplan declares (doc/layout_check.rst) |
 | `dhora figures NAME` | Writes the figures page of a block (`doc/bias_ref_figures.rst`) from the last sign-off run |
 | `dhora verify NAME` | Runs `signoff run signoff/bias_ldo.toml` for `ref`, `bias_ref`, `ldo` or `bias_ldo`, with its output and exit code |
 | `dhora size ldo` | Hand figures of the reference core from the gm/ID tables and the kit's model cards, as a table and as `build/sizing/bias_ldo_ref.rst`; the OTA and output stage are not sized yet, and `dhora size mixer` is not built yet |
