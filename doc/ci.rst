@@ -14,9 +14,9 @@ CI runs ``.ci/run``, which installs the package, runs the tests, builds the gm/I
      - Whole run
    * - ``HOME=<empty> taskset -c 2,3 bash .ci/run``
      - 2
-     - 371 s
-     - 19 s
-     - 131 s
-     - 525 s
+     - 382 s
+     - 26 s
+     - 178 s
+     - 612 s
 
-``make test`` builds the gm/ID tables first, since the hand figures of the reference are tested on them, so ``make`` finds them up to date. The tables take about 200 s: five ngspice processes of one corner each, two at a time, each sweeping 414 device instances at three temperatures. The rest of the whole run is the installation of the Python packages. Of the sign-off run, the two planted faults take about 17 s, since each rebuilds the layout in a copy of the project. The regulator's step and start-up transients, which the design review names as the largest share of CI, are not built yet, so these times say nothing about the regulator's final CI.
+``make test`` builds the gm/ID tables first, since the hand figures of the reference are tested on them, so ``make`` finds them up to date. The tables took 171 s of it: five ngspice processes of one corner each, two at a time, each sweeping 414 device instances at three temperatures. The test suite took 207 s, and the rest of the whole run is the installation of the Python packages. Of the sign-off run, the three planted faults take 111 s, since each redraws and reroutes the layout in a copy of the project. The regulator's step and start-up transients, which the design review names as the largest share of CI, are not built yet, so these times say nothing about the regulator's final CI.
