@@ -7,7 +7,7 @@ import pytest
 
 from dhora import kit
 from dhora.layout import devices, passives
-from dhora.layout.checks import (RING_REACH, LayoutCheckError, centroid, check_centroids, check_guard_rings, main,
+from dhora.layout.checks import (RING_REACH, LayoutCheckError, check_centroids, check_guard_rings, main,
                                   read_groups, region_centroid)
 from dhora.layout.device import GRID, Device
 from dhora.layout.place import UNIT_PROPERTY, Placement, insert, place_common_centroid
@@ -87,10 +87,13 @@ def verdicts(findings):
 
 
 def test_centroid_weights_by_area():
-    assert centroid([db.DBox(0, 0, 2, 2), db.DBox(4, 0, 6, 2)]) == pytest.approx((3.0, 1.0))
-    assert centroid([db.DBox(0, 0, 2, 2), db.DBox(4, 0, 8, 2)]) == pytest.approx((13 / 3, 1.0))
+    def boxes(*items):
+        return db.Region([db.Box(*(round(v * 1000) for v in item)) for item in items])
+
+    assert region_centroid(boxes((0, 0, 2, 2), (4, 0, 6, 2)), 0.001) == pytest.approx((3.0, 1.0))
+    assert region_centroid(boxes((0, 0, 2, 2), (4, 0, 8, 2)), 0.001) == pytest.approx((13 / 3, 1.0))
     with pytest.raises(ValueError):
-        centroid([])
+        region_centroid(db.Region(), 0.001)
 
 
 @pytest.mark.parametrize("pattern", ["ABBA", "ABBA/BAAB", "DABBAD", "DABBAD/DBAABD", "BABBAB"])

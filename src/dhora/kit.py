@@ -216,9 +216,21 @@ _FIXED = re.compile(r"_(W(\d+)p(\d+)L(\d+)p(\d+))$")
 
 
 @functools.lru_cache(maxsize=8)
-def _subckt_names(path: Path, stamp: tuple[int, int]) -> tuple[str, ...]:
-    names = re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.IGNORECASE | re.MULTILINE)
-    return tuple(names)
+def _subckts(path: Path, stamp: tuple[int, int]) -> dict[str, tuple[str, ...]]:
+    """Terminals of every subcircuit of a model file, by its name as written."""
+    found = {}
+    for name, rest in re.findall(r"^\s*\.subckt\s+(\S+)(.*)$", path.read_text(), re.IGNORECASE | re.MULTILINE):
+        found.setdefault(name, tuple(word for word in rest.split() if "=" not in word))
+    return found
+
+
+def subckt_terminals(model: str, relative: str, kit: str | None = None) -> tuple[str, ...] | None:
+    """Terminal names of a kit subcircuit in netlist order, from the model file at relative, or None."""
+    path = kit_file(relative, kit)
+    for name, terminals in _subckts(path, _stamp(path)).items():
+        if name.lower() == model.lower():
+            return terminals
+    return None
 
 
 def fixed_sizes(device: str, kit: str | None = None) -> dict[str, tuple[float, float]]:
@@ -226,7 +238,7 @@ def fixed_sizes(device: str, kit: str | None = None) -> dict[str, tuple[float, f
     name = device_name(device)
     path = kit_file(BJT_MODELS, kit)
     sizes = {}
-    for subckt in _subckt_names(path, _stamp(path)):
+    for subckt in _subckts(path, _stamp(path)):
         match = _FIXED.search(subckt)
         if match and subckt[:match.start()] == name:
             tag, w_int, w_frac, l_int, l_frac = match.groups()

@@ -1,4 +1,3 @@
-import functools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +6,7 @@ import klayout.db as db
 
 from dhora import kit
 from dhora.layout import devices, passives, schematic
-from dhora.layout.place import Placement, insert, place_common_centroid, place_rows
+from dhora.layout.place import Placement, insert, keepout_box, moved, place_common_centroid, place_rows
 from dhora.layout.route import route
 from dhora.sizing import ref
 
@@ -143,20 +142,10 @@ NETLISTS = {"bias_ref": ref.NETLIST}
 
 # kit terminal order
 
-@functools.lru_cache(maxsize=8)
-def _subckt_ports(path, stamp):
-    ports = {}
-    for name, words in re.findall(r"^\s*\.subckt\s+(\S+)(.*)$", path.read_text(), re.IGNORECASE | re.MULTILINE):
-        ports[name.lower()] = tuple(word for word in words.split() if "=" not in word)
-    return ports
-
-
 def kit_terminals(model):
     """Terminal names of a kit model in netlist order, e.g. ('c', 'b', 'e') for a pnp."""
     for relative in MODEL_FILES:
-        path = kit.kit_file(relative)
-        status = path.stat()
-        found = _subckt_ports(path, (status.st_mtime_ns, status.st_size)).get(model.lower())
+        found = kit.subckt_terminals(model, relative)
         if found:
             return found
     raise BlockError(f"no subcircuit {model} in the kit's model files")
@@ -182,25 +171,13 @@ class _Placed:
     body: _Body | None
 
 
-def _shifted(placements, dx, dy):
-    return [Placement(p.name, p.device, round(p.x + dx, 3), round(p.y + dy, 3), p.orientation, p.group, p.member)
-            for p in placements]
-
-
-def _bbox(placements):
-    box = db.DBox()
-    for placement in placements:
-        box += placement.keepout
-    return box
-
-
 def _side_by_side(groups, gap):
     """Lists of placements put left to right, keep-outs gap apart and bottoms on y = 0."""
     laid = []
     x = 0.0
     for group in groups:
-        box = _bbox(group)
-        laid += _shifted(group, x - box.left, -box.bottom)
+        box = keepout_box(group)
+        laid += [moved(p, x - box.left, -box.bottom) for p in group]
         x += box.width() + gap
     return laid
 
@@ -318,7 +295,7 @@ class _Builder:
         body = _Body(name, "b", item.kind, item.net)
         self.bodies.append(body)
         inside = _side_by_side([self.lay(part, body) for part in item.contents], 0.0)
-        ring = devices.tap_ring(self.layout, _bbox(inside), item.kind, name=name)
+        ring = devices.tap_ring(self.layout, keepout_box(inside), item.kind, name=name)
         keepout = ring.keepout
         return inside + [Placement(name, ring, keepout.left, keepout.bottom)]
 

@@ -9,6 +9,7 @@ import klayout.db as db
 
 from dhora import kit
 from dhora.layout.device import GRID
+from dhora.layout.devices import ring_holes
 from dhora.layout.place import UNIT_PROPERTY
 
 DUMMY = "D"
@@ -44,17 +45,6 @@ class Unit:
     kind: str | None
     centre: db.Region
     core: db.Box
-
-
-def centroid(boxes):
-    """Area-weighted centre (x, y) of boxes in um."""
-    boxes = list(boxes)
-    area = sum(box.area() for box in boxes)
-    if not boxes or area <= 0:
-        raise ValueError("centroid of no area")
-    x = sum(box.center().x * box.area() for box in boxes) / area
-    y = sum(box.center().y * box.area() for box in boxes) / area
-    return x, y
 
 
 def _contour_moments(points):
@@ -141,12 +131,12 @@ def read_layout(gds_path, top=None):
 
 
 class _Layers:
-    """Merged regions of the layers the check reads, under one cell."""
+    """Regions of the layers the check reads, flattened under one cell."""
 
     NAMES = ("diff", "tap", "poly", "poly.res", "capm", "nwell", "psdm", "nsdm")
+    UNIT = ("diff", "tap", "poly", "poly.res", "capm")
 
     def __init__(self, layout):
-        self.layout = layout
         self.index = {name: layout.find_layer(*kit.layer(name)) for name in self.NAMES}
 
     def region(self, cell, name, trans=None):
@@ -159,12 +149,13 @@ class _Layers:
 
 def _unit(layers, top_nwell, member, cell, trans):
     """A unit's kind and the region its centroid is taken from: top plate, resistor body or gate."""
-    plate = layers.region(cell, "capm", trans)
-    body = layers.region(cell, "poly.res", trans)
-    gate = layers.region(cell, "poly", trans) & layers.region(cell, "diff", trans)
+    shapes = {name: layers.region(cell, name, trans) for name in layers.UNIT}
+    plate = shapes["capm"]
+    body = shapes["poly.res"]
+    gate = shapes["poly"] & shapes["diff"]
     core = db.Box()
     for name in ("diff", "tap", "poly", "capm"):
-        core += layers.region(cell, name, trans).bbox()
+        core += shapes[name].bbox()
     if not plate.is_empty():
         return Unit(member, "mim", plate.merged(), core)
     if not body.is_empty():
@@ -292,15 +283,11 @@ def _rings(layers, top):
 def _nearest_ring(ring, inner):
     """Gaps (left, bottom, right, top) in dbu from inner to the nearest hole of ring holding it."""
     best = None
-    for polygon in ring.each():
-        for hole in range(polygon.holes()):
-            space = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if not (db.Region(inner) - space).is_empty():
-                continue
-            box = space.bbox()
-            gaps = (inner.left - box.left, inner.bottom - box.bottom, box.right - inner.right, box.top - inner.top)
-            if best is None or max(gaps) < max(best):
-                best = gaps
+    for space in ring_holes(ring, db.Region(inner)):
+        box = space.bbox()
+        gaps = (inner.left - box.left, inner.bottom - box.bottom, box.right - inner.right, box.top - inner.top)
+        if best is None or max(gaps) < max(best):
+            best = gaps
     return best
 
 

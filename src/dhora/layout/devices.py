@@ -248,12 +248,16 @@ def ring_is_closed(cell: db.Cell, inner_box: db.DBox, layer: str = "tap") -> boo
     if index is None:
         return False
     merged = db.Region(cell.begin_shapes_rec(index)).merged()
-    inner = db.Region(inner_box.to_itype(layout.dbu))
-    for polygon in merged.each():
+    return any(True for _ in ring_holes(merged, db.Region(inner_box.to_itype(layout.dbu))))
+
+
+def ring_holes(ring: db.Region, inner: db.Region):
+    """Each hole of a merged ring region, as a region, that holds all of inner."""
+    for polygon in ring.each():
         for hole in range(polygon.holes()):
-            if (inner - db.Region(db.Polygon(list(polygon.each_point_hole(hole))))).is_empty():
-                return True
-    return False
+            space = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            if (inner - space).is_empty():
+                yield space
 
 
 # pnp

@@ -171,7 +171,8 @@ def tracks_for(width):
     return math.ceil((width + MET_SPACE) / TRACK_PITCH) + 1
 
 
-def _item_box(item):
+def keepout_box(item):
+    """The keep-out of a Placement, or the box round the keep-outs of a list of them."""
     if isinstance(item, Placement):
         return item.keepout
     box = db.DBox()
@@ -180,7 +181,8 @@ def _item_box(item):
     return box
 
 
-def _moved(placement, dx, dy):
+def moved(placement, dx, dy):
+    """A copy of placement shifted by (dx, dy) um, which must keep it on the grid."""
     return Placement(placement.name, placement.device, _snap(_steps(placement.x + dx, "x")),
                      _snap(_steps(placement.y + dy, "y")), placement.orientation, placement.group, placement.member)
 
@@ -199,9 +201,9 @@ def place_rows(rows, nets=None, widths=None, gap=0.5, spare=1, origin=(0.0, 0.0)
     already arranged (a matched group), which is moved as one. nets maps a net to its
     (instance name, terminal) pins. Every net with two or more pins is counted in one gap
     for tracks_for(width) tracks: the middle one of the rows it joins, or next to its only
-    row (above it, below the top row of several). A gap with any net gets `spare` more. Gap k lies below row k, and gap len(rows)
-    above the top row. gap is the space between keep-outs in a row and the height of a gap
-    that no net needs.
+    row (above it, below the top row of several). A gap with any net gets `spare` more.
+    Gap k lies below row k, and gap len(rows) above the top row. gap is the space between
+    keep-outs in a row and the height of a gap that no net needs.
     """
     if align not in ("left", "center"):
         raise PlacementError(f"align must be 'left' or 'center', not {align!r}")
@@ -255,7 +257,7 @@ def place_rows(rows, nets=None, widths=None, gap=0.5, spare=1, origin=(0.0, 0.0)
     spans = []
     widths_of_rows = []
     for items in laid:
-        boxes = [_item_box(group) for group in items]
+        boxes = [keepout_box(group) for group in items]
         total = sum(_steps(b.width(), "width") for b in boxes) + gap_steps * (len(boxes) - 1)
         widths_of_rows.append(total)
     widest = max(widths_of_rows)
@@ -272,13 +274,13 @@ def place_rows(rows, nets=None, widths=None, gap=0.5, spare=1, origin=(0.0, 0.0)
             break
 
         items = laid[k]
-        boxes = [_item_box(group) for group in items]
+        boxes = [keepout_box(group) for group in items]
         height = max(_steps(b.height(), "height") for b in boxes)
         x = x0 + ((widest - widths_of_rows[k]) // 2 if align == "center" else 0)
         for group, box in zip(items, boxes):
             dx = _snap(x) - box.left
             dy = _snap(top) - box.bottom
-            placements.extend(_moved(p, dx, dy) for p in group)
+            placements.extend(moved(p, dx, dy) for p in group)
             x += _steps(box.width(), "width") + gap_steps
         spans.append((_snap(top), _snap(top + height)))
         bottom = top + height
