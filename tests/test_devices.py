@@ -3,7 +3,7 @@ import pytest
 
 from dhora import kit
 from dhora.layout import devices as dv
-from dhora.layout.drawing import VIA1_END
+from dhora.layout.rules import NWELL_NDIFF_SPACE, VIA1, VIA1_END, VIA1_PAD
 
 UPPER = ["via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
 
@@ -59,8 +59,8 @@ def every_device(layout):
 
 
 def test_pins_on_met1_and_wide_enough_for_via1(layout):
-    landing = (dv.VIA1 + 2 * VIA1_END) / 1000
-    assert landing == 0.32
+    landing = VIA1_PAD / 1000
+    assert VIA1_PAD == VIA1 + 2 * VIA1_END == 320
     expected = {"nfet": "dgs", "pfet": "dgs", "pnp": "bce", "ptap": "b", "ntap": "b"}
     for device in every_device(layout):
         kind = next(key for key in expected if device.model.startswith(key) or key in device.model)
@@ -107,7 +107,7 @@ def test_pfet_nwell_fills_keepout(layout):
     nfet = dv.mos(layout, dv.NFET, 0.42, 0.15, 1)
     assert region(nfet.cell, "nwell").is_empty()
     ndiff = region(nfet.cell, "diff").bbox().to_dtype(0.001)
-    assert ndiff.left - nfet.keepout.left >= dv.NWELL_NDIFF_SPACE / 1000
+    assert ndiff.left - nfet.keepout.left >= NWELL_NDIFF_SPACE / 1000
 
 
 @pytest.mark.parametrize("model, w, l, words", [

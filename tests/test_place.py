@@ -4,11 +4,14 @@ import klayout.db as db
 import pytest
 
 from dhora import kit
+from dhora.layout import rules
 from dhora.layout.checks import check_centroids
 from dhora.layout.device import GRID, Device
 from dhora.layout.place import (UNIT_PROPERTY, Placement, PlacementError, insert, place_common_centroid, place_rows,
                                 tracks_for)
-from dhora.layout.route import TRACK_CLEARANCE, TRACK_PITCH
+
+TRACK_PITCH = rules.TRACK_PITCH / 1000
+TRACK_CLEARANCE = rules.TRACK_CLEARANCE / 1000
 
 
 def device(layout, name, width=1.8, height=1.4):

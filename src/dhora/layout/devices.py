@@ -4,9 +4,12 @@ import klayout.db as db
 
 from dhora import kit
 from dhora.layout.device import Device
-from dhora.layout.drawing import (BAR, DBU, LI_LICON_END, M1_MCON_END, M1_SPACE, MCON, MCON_SPACE, STEP, VIA1,
-                                  Drawing, at_least, fit_row, snap, tag, um)
+from dhora.layout.drawing import BAR, DBU, Drawing, at_least, fit_row, snap, tag, um
 from dhora.layout.drawing import nm as grid_nm
+from dhora.layout.rules import (IMPLANT_ENC, IMPLANT_SPACE, LI_LICON_END, LI_SPACE, LICON, LICON_DIFF_ENC,
+                                LICON_DIFF_END, LICON_GATE, LICON_POLY_ENC, LICON_POLY_END, LICON_SPACE,
+                                LICON_TAP_END, LVTN_ENC, M1_MCON_END, MCON, MCON_SPACE, METAL_SPACE, NPC_ENC,
+                                NWELL_WIDTH, POLY_DIFF_EXT, POLY_ENDCAP, POLY_SPACE)
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -17,34 +20,6 @@ NVT = "sky130_fd_pr__nfet_03v3_nvt"
 # width, so a sized device is a whole number of table devices. The native device takes
 # 3 um to stay off its models' bin edge at 4 um.
 FINGER_WIDTH = {NFET: 4.0, PFET: 4.0, NVT: 3.0}
-
-# rule values in nm, from sky130A_mr.drc and the drc section of sky130A.tech
-
-# poly and gate
-POLY_SPACE = 210  # poly.2
-POLY_ENDCAP = 130  # poly.8
-POLY_DIFF_EXT = 250  # poly.7
-
-# licon
-LICON = 170  # licon.1
-LICON_SPACE = 170  # licon.2
-LICON_DIFF_ENC = 40  # licon.5a
-LICON_DIFF_END = 60  # licon.5c
-LICON_TAP_END = 120  # licon.7
-LICON_POLY_ENC = 50  # licon.8
-LICON_POLY_END = 80  # licon.8a
-LICON_GATE = 55  # licon.11
-NPC_ENC = 100  # licon.15
-
-# li1
-LI_SPACE = 170  # li.3
-
-# implants and wells
-IMPLANT_ENC = 125  # nsd.5a, psd.5a
-IMPLANT_SPACE = 380  # nsdm.1, psdm.1, lvtn.2
-LVTN_ENC = 180  # lvtn.4b
-NWELL_WIDTH = 840  # nwell.1
-NWELL_NDIFF_SPACE = 340  # difftap.9
 
 # derived sizes
 RING_WIDTH = LICON + 2 * LICON_DIFF_END
@@ -99,7 +74,7 @@ def mos(layout: db.Layout, model: str, w: float, l: float, nf: int = 1, name: st
     # bars
     drain_bar = db.Box(0, width, span, width + BAR)
     source_bar = db.Box(0, -BAR, span, 0)
-    gate_middle = min(-BAR - M1_SPACE - BAR // 2, -BAR // 2 - MCON // 2 - LI_SPACE - LICON // 2)
+    gate_middle = min(-BAR - METAL_SPACE - BAR // 2, -BAR // 2 - MCON // 2 - LI_SPACE - LICON // 2)
     gate_bar = db.Box(0, gate_middle - BAR // 2, span, gate_middle + BAR // 2)
     for bar in (drain_bar, source_bar, gate_bar):
         drawing.box("met1", bar.left, bar.bottom, bar.right, bar.top)

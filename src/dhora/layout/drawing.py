@@ -4,22 +4,13 @@ import klayout.db as db
 
 from dhora import kit
 from dhora.layout.device import GRID
+from dhora.layout.rules import M1_MCON_END, MCON, VIA1_PAD
 
 DBU = 0.001
 STEP = round(GRID / DBU)
 
-# rule values in nm shared by every generator, from sky130A_mr.drc and sky130A.tech
-
-# li1, mcon, met1 and via1
-LI_LICON_END = 80  # li.5
-MCON = 170  # ct.1
-MCON_SPACE = 190  # ct.2
-M1_MCON_END = 60  # m1.5
-M1_SPACE = 140  # m1.2
-VIA1 = 150  # via.1a
-VIA1_SPACE = 170  # via.2
-VIA1_END = 85  # via.5a, m2.5
-BAR = max(VIA1 + 2 * VIA1_END, MCON + 2 * M1_MCON_END)
+# met1 bar that holds a row of via1 or mcon
+BAR = max(VIA1_PAD, MCON + 2 * M1_MCON_END)
 
 
 def nm(value, what, error=ValueError) -> int:

@@ -6,11 +6,15 @@ import klayout.db as db
 
 from dhora import kit
 from dhora.layout.device import GRID, Device
-from dhora.layout.devices import IMPLANT_ENC, KEEPOUT, tap_ring
-from dhora.layout.drawing import (BAR, DBU, LI_LICON_END, M1_MCON_END, M1_SPACE, MCON, MCON_SPACE, STEP, VIA1,
-                                  VIA1_END, VIA1_SPACE, Drawing, at_least, fit_row, tag, um)
+from dhora.layout.devices import KEEPOUT, tap_ring
+from dhora.layout.drawing import BAR, DBU, STEP, Drawing, at_least, fit_row, tag, um
 from dhora.layout.drawing import nm as grid_nm
 from dhora.layout.place import UNIT_PROPERTY
+from dhora.layout.rules import (BODY_MIN, CAPM_M3_ENC, CAPM_M3_SPACE, CAPM_SPACE, CAPM_VIA2_SPACE, CAPM_VIA3_ENC,
+                                HEAD_CUT, HEAD_CUT_LENGTH, HEAD_CUT_SPACE, IMPLANT_ENC, LI_LICON_END, LICON_POLY_END,
+                                M1_MCON_END, MCON, MCON_SPACE, METAL_SPACE, PLATE_SPACE, POLY_SPACE, RES_DIFF_SPACE,
+                                RES_NPC_ENC, RES_PSDM_ENC, RES_URPM_ENC, URPM_SPACE, URPM_WIDTH, VIA1, VIA1_PITCH, VIA2,
+                                VIA2_END, VIA2_SPACE, VIA3, VIA3_END, VIA3_SPACE)
 
 XHIGH = "sky130_fd_pr__res_xhigh_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -20,41 +24,10 @@ FET_PARAMETERS = "libs.tech/combined/continuous/parameters_fet_tt.spice"
 FIXED_RESISTORS = "libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
 PCELLS = "libs.tech/magic/sky130A.tcl"
 
-# rule values in nm, from sky130A_mr.drc and the drc and cifinput sections of sky130A.tech
-
-# precision poly resistor
-RES_SPACE = 210  # poly.2, precision resistor to precision resistor
-RES_DIFF_SPACE = 480  # poly.9
-HEAD_CUT = 190  # licon.1b
-HEAD_CUT_LENGTH = 2000  # licon.1c
-HEAD_CUT_END = 80  # licon.8a, and the xpc grow of Magic's cifinput
-HEAD = HEAD_CUT_LENGTH + HEAD_CUT_END
-URPM_WIDTH = 1270  # urpm.1a
-URPM_SPACE = 840  # urpm.2
-BODY_MIN = 350  # Magic's width rule on uhrpoly
-
-# Magic writes its slots 0.52 um apart, not at the 0.35 um of licon.2b, to meet the
-# contact count rule, and grows psdm, npc and urpm by these amounts around the resistor.
-HEAD_CUT_SPACE = 520
-PSDM_ENC = 110
-NPC_ENC = 95
-URPM_ENC = 200
-
-# via2, met3, capm, via3 and met4
-VIA2 = 200  # via2.1a
-VIA2_SPACE = 200  # via2.2
-VIA2_END = 85  # via2.5
-VIA3 = 200  # via3.1
-VIA3_SPACE = 200  # via3.2
-VIA3_END = 90  # via3.5
-CAPM_SPACE = 840  # capm.2a
-CAPM_M3_ENC = 140  # capm.3
-CAPM_VIA3_ENC = 140  # capm.4
-CAPM_VIA2_SPACE = 100  # capm.8 of Magic
-CAPM_M3_SPACE = 1340  # capm.11 of Magic, unrelated met3 to the capm edge
-PLATE_SPACE = 1200  # capm.2b
-VIA_PAD = max(VIA3 + 2 * VIA3_END, VIA2 + 2 * VIA2_END, BAR)
-VIA_PITCH = max(VIA3 + VIA3_SPACE, VIA2 + VIA2_SPACE, VIA1 + VIA1_SPACE)
+# precision resistor heads and via stacks
+HEAD = HEAD_CUT_LENGTH + LICON_POLY_END
+VIA_STACK_PAD = max(VIA3 + 2 * VIA3_END, VIA2 + 2 * VIA2_END, BAR)
+VIA_STACK_PITCH = max(VIA3 + VIA3_SPACE, VIA2 + VIA2_SPACE, VIA1_PITCH)
 
 # keep-out margins, half the spacing of the layer at the cell edge
 RES_MARGIN = URPM_SPACE // 2
@@ -63,7 +36,7 @@ MIM_MARGIN = PLATE_SPACE // 2
 UNIT_SPACE = 1000
 
 assert CAPM_M3_SPACE - CAPM_M3_ENC >= PLATE_SPACE
-assert URPM_ENC + RES_MARGIN + KEEPOUT + IMPLANT_ENC >= RES_DIFF_SPACE
+assert RES_URPM_ENC + RES_MARGIN + KEEPOUT + IMPLANT_ENC >= RES_DIFF_SPACE
 
 
 class PassiveError(ValueError):
@@ -223,7 +196,7 @@ def _xhigh_width(w: float) -> str:
 def _xhigh_length(w: float, l: float) -> int:
     name = _xhigh_width(w)
     length = _nm(l, f"{name} body length")
-    least = max(_pcell_number(name, "lmin"), (BODY_MIN + 2 * HEAD_CUT_END) * DBU)
+    least = max(_pcell_number(name, "lmin"), (BODY_MIN + 2 * LICON_POLY_END) * DBU)
     if length < round(least / DBU):
         raise PassiveError(f"{name}: body length {l} um is below the least of {least:g} um")
     return length
@@ -242,7 +215,7 @@ def _resistor(drawing: Drawing, left: int, width: int, length: int, bottom: int 
     drawing.box("poly.res", db.Box(left, bottom, left + width, top))
     heads = []
     for cut_bottom in (bottom - HEAD_CUT_LENGTH, top):
-        for x in fit_row(left + HEAD_CUT_END, left + width - HEAD_CUT_END, HEAD_CUT, HEAD_CUT_SPACE):
+        for x in fit_row(left + LICON_POLY_END, left + width - LICON_POLY_END, HEAD_CUT, HEAD_CUT_SPACE):
             drawing.box("licon1", db.Box(x, cut_bottom, x + HEAD_CUT, cut_bottom + HEAD_CUT_LENGTH))
         heads.append(db.Box(left, cut_bottom - LI_LICON_END, left + width, cut_bottom + HEAD_CUT_LENGTH + LI_LICON_END))
     return heads[0], heads[1]
@@ -260,20 +233,20 @@ def _pin(drawing: Drawing, head: db.Box) -> db.Box:
 def _implants(drawing: Drawing, poly: db.Box | None = None) -> db.Box:
     """psdm, npc and urpm over all resistors of the drawing, or over poly; returns the keep-out."""
     poly = drawing.bbox("poly") if poly is None else poly
-    psdm = poly.enlarged(PSDM_ENC, PSDM_ENC)
-    urpm = at_least(poly.enlarged(URPM_ENC, URPM_ENC), URPM_WIDTH)
+    psdm = poly.enlarged(RES_PSDM_ENC, RES_PSDM_ENC)
+    urpm = at_least(poly.enlarged(RES_URPM_ENC, RES_URPM_ENC), URPM_WIDTH)
     drawing.box("psdm", psdm)
-    drawing.box("npc", poly.enlarged(NPC_ENC, NPC_ENC))
+    drawing.box("npc", poly.enlarged(RES_NPC_ENC, RES_NPC_ENC))
     drawing.box("urpm", urpm)
     keepout = urpm.enlarged(RES_MARGIN, RES_MARGIN) + psdm.enlarged(KEEPOUT, KEEPOUT)
     metal = drawing.bbox("li1", "met1")
-    return keepout + metal.enlarged(M1_SPACE // 2, M1_SPACE // 2)
+    return keepout + metal.enlarged(METAL_SPACE // 2, METAL_SPACE // 2)
 
 
 def _pitch(width: int, space: float) -> int:
     gap = _nm(space, "space between resistors")
-    if gap < RES_SPACE:
-        raise PassiveError(f"space between resistors {space} um is below {RES_SPACE * DBU:g} um (poly.2)")
+    if gap < POLY_SPACE:
+        raise PassiveError(f"space between resistors {space} um is below {POLY_SPACE * DBU:g} um (poly.2)")
     return width + gap
 
 
@@ -405,7 +378,7 @@ def res_array(layout: db.Layout, w: float, l, pattern: str, name: str | None = N
 
     # dummies and their strap
     if dummies:
-        strap_bottom = drawing.bbox("li1").top + M1_SPACE
+        strap_bottom = drawing.bbox("li1").top + METAL_SPACE
         strap = db.Box(dummies[0][0].left, strap_bottom, dummies[-1][0].right, strap_bottom + BAR)
         for bottom, top in dummies:
             _pin(drawing, bottom)
@@ -469,7 +442,7 @@ def _via_row(drawing: Drawing, bar: db.Box, layers: tuple[str, ...]):
     across = bar.width() < bar.height()
     start, end = (bar.bottom, bar.top) if across else (bar.left, bar.right)
     middle = bar.center().x if across else bar.center().y
-    for position in fit_row(start + VIA3_END, end - VIA3_END, VIA3, VIA_PITCH - VIA3):
+    for position in fit_row(start + VIA3_END, end - VIA3_END, VIA3, VIA_STACK_PITCH - VIA3):
         centre = position + VIA3 // 2
         for layer in layers:
             half = size[layer] // 2
@@ -517,12 +490,12 @@ def _mim_tap(drawing: Drawing, capms: db.Box, above: bool) -> tuple[db.Box, db.B
     """
     if above:
         bottom = capms.top + CAPM_M3_SPACE
-        row = db.Box(capms.left, bottom, capms.right, bottom + VIA_PAD)
-        bar = db.Box(capms.left, row.top + M1_SPACE, capms.right, row.top + M1_SPACE + BAR)
+        row = db.Box(capms.left, bottom, capms.right, bottom + VIA_STACK_PAD)
+        bar = db.Box(capms.left, row.top + METAL_SPACE, capms.right, row.top + METAL_SPACE + BAR)
     else:
         top = capms.bottom - CAPM_M3_SPACE
-        row = db.Box(capms.left, top - VIA_PAD, capms.right, top)
-        bar = db.Box(capms.left, row.bottom - M1_SPACE - BAR, capms.right, row.bottom - M1_SPACE)
+        row = db.Box(capms.left, top - VIA_STACK_PAD, capms.right, top)
+        bar = db.Box(capms.left, row.bottom - METAL_SPACE - BAR, capms.right, row.bottom - METAL_SPACE)
     for layer in ("met4", "met3", "met2"):
         drawing.box(layer, row)
     drawing.box("met1", row + bar)
@@ -591,9 +564,9 @@ def mim_array(layout: db.Layout, w: float, l: float, rows: int | None = None, co
         drawing.box("met4", db.Box(capms.left, capms.bottom, capms.right, top_row.bottom))
 
         # bottom plate, widened below for its via row
-        row_top = capms.bottom - CAPM_VIA2_SPACE - (VIA_PAD - VIA2) // 2
-        bottom_row = db.Box(plate.left, row_top - VIA_PAD, plate.right, row_top)
-        c1 = db.Box(plate.left, bottom_row.bottom - M1_SPACE - BAR, plate.right, bottom_row.bottom - M1_SPACE)
+        row_top = capms.bottom - CAPM_VIA2_SPACE - (VIA_STACK_PAD - VIA2) // 2
+        bottom_row = db.Box(plate.left, row_top - VIA_STACK_PAD, plate.right, row_top)
+        c1 = db.Box(plate.left, bottom_row.bottom - METAL_SPACE - BAR, plate.right, bottom_row.bottom - METAL_SPACE)
         drawing.box("met3", plate + bottom_row)
         drawing.box("met2", bottom_row)
         drawing.box("met1", bottom_row + c1)
@@ -622,11 +595,11 @@ def mim_array(layout: db.Layout, w: float, l: float, rows: int | None = None, co
                 drawing.box("met4", db.Box(span.left, bottom_row.top, span.right, span.top))
 
         # bottom plate, widened at both ends for its via columns
-        reach = CAPM_VIA2_SPACE + (VIA_PAD - VIA2) // 2
-        columns = [db.Box(capms.left - reach - VIA_PAD, plate.bottom, capms.left - reach, plate.top),
-                   db.Box(capms.right + reach, plate.bottom, capms.right + reach + VIA_PAD, plate.top)]
-        bars = [db.Box(columns[0].left - M1_SPACE - BAR, plate.bottom, columns[0].left - M1_SPACE, plate.top),
-                db.Box(columns[1].right + M1_SPACE, plate.bottom, columns[1].right + M1_SPACE + BAR, plate.top)]
+        reach = CAPM_VIA2_SPACE + (VIA_STACK_PAD - VIA2) // 2
+        columns = [db.Box(capms.left - reach - VIA_STACK_PAD, plate.bottom, capms.left - reach, plate.top),
+                   db.Box(capms.right + reach, plate.bottom, capms.right + reach + VIA_STACK_PAD, plate.top)]
+        bars = [db.Box(columns[0].left - METAL_SPACE - BAR, plate.bottom, columns[0].left - METAL_SPACE, plate.top),
+                db.Box(columns[1].right + METAL_SPACE, plate.bottom, columns[1].right + METAL_SPACE + BAR, plate.top)]
         drawing.box("met3", plate + columns[0] + columns[1])
         for column, bar in zip(columns, bars):
             drawing.box("met2", column)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from dhora.layout.device import GRID, Device
-from dhora.layout.route import MET_SPACE, TRACK_CLEARANCE, TRACK_PITCH, VIA_PAD
+from dhora.layout.rules import METAL_SPACE, TRACK_CLEARANCE, TRACK_PITCH, VIA1_PAD
 
 # instance property that names a matched unit as "GROUP/MEMBER" (GDS PROPATTR 126)
 UNIT_PROPERTY = 126
@@ -165,10 +165,10 @@ class RowPlan:
 
 
 def tracks_for(width):
-    """met1 tracks that one wire of this width takes in a gap."""
-    if width <= VIA_PAD + 1e-9:
+    """met1 tracks that one wire of this width (um) takes in a gap."""
+    if width <= VIA1_PAD / 1000 + 1e-9:
         return 1
-    return math.ceil((width + MET_SPACE) / TRACK_PITCH) + 1
+    return math.ceil((width + METAL_SPACE / 1000) / (TRACK_PITCH / 1000)) + 1
 
 
 def keepout_box(item):
@@ -250,8 +250,8 @@ def place_rows(rows, nets=None, widths=None, gap=0.5, spare=1, origin=(0.0, 0.0)
             demand[k] += spare
 
     # stack rows and gaps
-    pitch = _steps(TRACK_PITCH, "pitch")
-    clearance = _steps(TRACK_CLEARANCE, "clearance")
+    pitch = _steps(TRACK_PITCH / 1000, "pitch")
+    clearance = _steps(TRACK_CLEARANCE / 1000, "clearance")
     placements = []
     gaps = []
     spans = []
