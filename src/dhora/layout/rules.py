@@ -1,6 +1,11 @@
+import re
+from decimal import Decimal
+
+from dhora import kit
+
 # Rule values are in nm, and areas in nm². The comment of a value lists the rules of the kit's
-# KLayout DRC deck that give it. A comment that begins with "magic" marks a value taken from
-# the drc or cifoutput section of Magic's tech file.
+# KLayout DRC deck that give it, and a test holds the value to the deck. A comment that begins
+# with "magic" marks a value taken from the drc or cifoutput section of Magic's tech file.
 
 # li1 and mcon
 LI_SPACE = 170  # li.3
@@ -87,3 +92,68 @@ CAPM_VIA2_SPACE = 100  # magic capm.8 less via2.4
 # Magic keeps unrelated met3 1.34 um from the capm edge, well beyond the 0.5 um of the deck.
 CAPM_M3_SPACE = 1340  # capm.11, magic value
 
+
+# deck reader
+
+DECK = "libs.tech/klayout/drc/sky130A_mr.drc"
+
+_OUTPUT = re.compile(r"""^(?P<check>.*)\.output\(\s*(?P<q>["'])(?P<rule>.*?)(?P=q)\s*,"""
+                     r"""\s*(?P<r>["'])(?P<message>.*?)(?P=r)\s*\)\s*$""")
+_QUOTED = re.compile(r""""([^"]*)"|'([^']*)'""")
+_MESSAGE_VALUE = re.compile(r":\s*(?P<value>\d+(?:\.\d+)?)\s*(?P<unit>um²|um\^2|um)\s*$")
+_CHECK_VALUE = re.compile(r"(?<![\w])\d+\.\d+(?![\w])")
+
+
+class DeckError(ValueError):
+    pass
+
+
+def _deck_value(rule: str, number: int, line: str) -> tuple[int, str]:
+    match = _OUTPUT.match(line.strip())
+    if not match or match["rule"] != rule:
+        raise DeckError(f"deck line {number} of {rule} cannot be read: {line.strip()}")
+    message = match["message"]
+    if not re.match(rf"{re.escape(rule)}\s*:", message, re.IGNORECASE):
+        raise DeckError(f"deck line {number}: the message of {rule} does not begin with its name: {message!r}")
+    found = _MESSAGE_VALUE.search(message)
+    if not found:
+        raise DeckError(f"deck line {number}: the message of {rule} gives no value in um or um²: {message!r}")
+    value = Decimal(found["value"])
+    area = found["unit"] != "um"
+
+    # Some checks take their value on an earlier line; a value on this one must agree.
+    stated = {Decimal(text) for text in _CHECK_VALUE.findall(match["check"])}
+    if stated and value not in stated:
+        raise DeckError(f"deck line {number}: {rule} checks {', '.join(map(str, sorted(stated)))} um "
+                        f"but its message gives {value} um")
+    scaled = value * (10**6 if area else 10**3)
+    if scaled != scaled.to_integral_value():
+        raise DeckError(f"deck line {number}: {rule} of {value} um is not a whole nm")
+    return int(scaled), "nm2" if area else "nm"
+
+
+def deck_values(rules, text: str | None = None) -> dict[str, tuple[int, str]]:
+    """Values of the named rules in the KLayout deck, as (value, 'nm') or (value, 'nm2') for an area.
+
+    text is the deck's text, read from the kit when None. A rule that is missing, has no value,
+    cannot be read or has two values raises DeckError.
+    """
+    if text is None:
+        text = kit.kit_file(DECK).read_text(encoding="utf-8")
+    wanted = set(rules)
+    found = {rule: [] for rule in wanted}
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.lstrip().startswith("#"):
+            continue
+        quoted = {double or single for double, single in _QUOTED.findall(line)}
+        for rule in sorted(quoted & wanted):
+            found[rule].append(_deck_value(rule, number, line))
+
+    values = {}
+    for rule in sorted(wanted):
+        if not found[rule]:
+            raise DeckError(f"rule {rule} is not in the deck")
+        if len(set(found[rule])) > 1:
+            raise DeckError(f"rule {rule} has several values in the deck: {sorted(set(found[rule]))}")
+        values[rule] = found[rule][0]
+    return values
