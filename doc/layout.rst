@@ -63,3 +63,29 @@ bias_ref
      - MN1, MN4, MN6 and MS1 in a p+ ring; the core mirror FFFFFCCEABBAECCFFFFF (A = MP1, B = MP2, C = MP3, E = MP4, F = MP5) in its own n+ ring; MP6 and the MP7 stack in a second n+ ring
 
 The two n+ rings of row 3 sit with their keep-outs touching, so their n-wells merge. A gap of 1 um between them would leave two wells closer than the n-well spacing (1.27 um). The block is 433.1 x 166.4 um (72,059 um² in the signoff run of 2026-12-23).
+
+Layout rules
+------------
+
+The device generators and the placer take their rule values from ``dhora.layout.rules``, in nm and areas in nm². Each value carries the names of the rules of the kit's KLayout DRC deck that give it (``METAL_SPACE = 140  # m1.2, m2.2``). A value that the deck does not hold, such as a contact enclosure or an implant grow, is taken from the drc or cifoutput section of Magic's tech file and is marked ``magic``. The via1 landing pad (0.32 um) and the router's track pitch (0.46 um) and clearance (0.3 um) are derived there from the via1 and met2 rules.
+
+The test ``tests/test_rules.py`` reads the deck and fails on any value that differs from the deck's value for a rule it names, on a named rule that is missing from the deck or has no value, and on a deck line of a named rule that cannot be read. The value of a rule is the one in the message of its output line (``m1.1 : min. m1 width : 0.14um``), and a value stated in the check on the same line must agree with it. Two values differ from the deck on purpose:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Rule
+     - Deck
+     - Project
+     - Reason
+   * - ``CAPM_M3_SPACE``
+     - capm.11
+     - 0.5 um
+     - 1.34 um
+     - Magic's spacing of unrelated met3 to capm, the stricter of the two
+   * - ``WIDE_METAL``
+     - m1.3ab, m2.3ab
+     - 0.28 um
+     - 3 um
+     - the width from which the wide spacing applies, checked against the deck's sizing of met1 and met2 by 1.5 um
