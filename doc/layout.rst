@@ -47,6 +47,37 @@ Rows and routing room
 
 ``place_rows()`` stacks the floorplan's rows bottom first and centres them. Each net with two or more pins is counted in one gap, the middle one of the rows it joins, or the gap next to its only row. A gap holds as many met1 tracks as its nets need (more for a wide net), plus one spare. The router finds its own paths on a grid over the whole block and does not read the gaps. They only set the room between rows.
 
+Routing
+-------
+
+``route()`` in ``dhora.layout.route`` wires every net on met1 (horizontal) and met2 (vertical) with via1. The rule values it uses are kept once, in nm, in ``dhora.layout.rules``. Its grid has a track every 0.46 um in both directions (a via pad of 0.32 um plus the metal spacing), a row through the middle of every pin and columns spread along it. met1 never enters a device's keep-out, apart from metal within the metal spacing of a pin of its own net. met2 may cross keep-outs, since no generator draws met2.
+
+Each pin is landed with one via1 cut under a met2 pad of 0.32 um, whatever the width of its net. Over a keep-out a net's met2 is at most that pad's width, and it takes its full width only where the full-width wire stays outside every keep-out. A wide supply can so land on the middle bar of a 2 um device without covering the via spots of the bars above and below it. A change of layer outside the devices is a via as wide as the net, with as many cuts as fit.
+
+Nets are routed one at a time, widest first. Each pin group is joined to the net's tree by an A* search to its nearest free landing. met2 that covers a via spot of another net's pin costs extra, so that pins stay reachable. Where a net cannot be routed it is moved to the front and every net is routed again, until an order repeats or one more order than there are nets has been tried. Gaps under the metal spacing within one net are then closed with metal of that net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Code
+   * - Pins and widths of the nets
+     - ``read_nets()``
+   * - Metal already in the cell, and the met1 that each net owns before routing
+     - ``Obstacles``
+   * - Track grid, landings and the shapes of one step
+     - ``TrackGrid``
+   * - A* search
+     - ``search()``
+   * - Net order, one net's connections and the closing of gaps
+     - ``Router``
+   * - Checks of the result
+     - ``dhora.layout.route_checks``
+
+Nothing is drawn unless every net is routed and ``wiring_errors()`` finds no error in the result. That check is kept apart from the router. It holds metal spacing, least width, area and hole area, the wider spacing to metal of 3 um and more, via1 cuts of exactly 0.15 um square and their spacing, met1 and met2 enclosure of every cut, routed met1 out of every keep-out, and every net in one piece without a short. The kit's DRC deck and LVS in the sign-off run are the final word on the drawn block.
+
+A landing has one via1 cut, and no current density is checked. A net that must carry a large current through a pin (the output stage's 3 mA) needs more cuts on that pin than the router now gives.
+
 bias_ref
 --------
 

@@ -9,7 +9,7 @@ import pytest
 
 from dhora import kit
 from dhora.kit import KitError
-from dhora.layout import route, rules
+from dhora.layout import rules
 from dhora.layout.rules import DeckError, deck_values
 
 RULE = r"[a-z][a-z0-9]*\.\d+[a-z0-9_]*"
@@ -127,23 +127,6 @@ def test_wide_metal_matches_the_deck_sizing():
         assert match, f"no wide {layer} in the deck"
         assert match[1] == match[2]
         assert round(2 * float(match[1]) * 1000) == rules.WIDE_METAL
-
-
-def test_router_values_are_in_rules():
-    assert route.MET_WIDTH == rules.METAL_WIDTH / 1000
-    assert route.MET_SPACE == rules.METAL_SPACE / 1000
-    assert route.WIDE_METAL == rules.WIDE_METAL / 1000
-    assert route.WIDE_SPACE == rules.WIDE_SPACE / 1000
-    assert route.MET_AREA == {"met1": rules.M1_AREA / 10**6, "met2": rules.M2_AREA / 10**6}
-    assert route.MET_HOLE_AREA == rules.METAL_HOLE_AREA / 10**6
-    assert route.VIA_SIZE == rules.VIA1 / 1000
-    assert route.VIA_SPACE == rules.VIA1_SPACE / 1000
-    assert route.VIA_ENCLOSURE == rules.VIA1_ENC / 1000
-    assert route.VIA_ENCLOSURE_END == rules.VIA1_END / 1000
-    assert route.VIA_PAD == rules.VIA1_PAD / 1000
-    assert route.VIA_PITCH == rules.VIA1_PITCH / 1000
-    assert route.TRACK_PITCH == rules.TRACK_PITCH / 1000 == 0.46
-    assert route.TRACK_CLEARANCE == rules.TRACK_CLEARANCE / 1000 == 0.3
 
 
 def test_rule_missing_from_the_kit_deck():

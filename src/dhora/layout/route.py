@@ -1,5 +1,6 @@
 import heapq
 import itertools
+import math
 from collections import defaultdict
 from dataclasses import dataclass, field
 
@@ -7,27 +8,12 @@ import klayout.db as db
 
 from dhora import kit
 from dhora.layout.device import GRID
+from dhora.layout.drawing import DBU, STEP
+from dhora.layout.route_checks import wiring_errors
+from dhora.layout.rules import (METAL_HOLE_AREA, METAL_SPACE, METAL_WIDTH, TRACK_PITCH, VIA1, VIA1_END, VIA1_ENC,
+                                VIA1_PAD, VIA1_PITCH, VIA1_SPACE, WIDE_METAL, WIDE_SPACE)
 
-# metal 1, via1, metal 2 rules in um (sky130A_mr.drc m1.1 m1.2 m1.3ab m1.6 m1.7 via.1a via.2 via.4a via.5a m2.1 m2.2 m2.4 m2.5 m2.6 m2.7)
-MET_WIDTH = 0.14
-MET_SPACE = 0.14
-WIDE_METAL = 3.0
-WIDE_SPACE = 0.28
-MET_AREA = {"met1": 0.083, "met2": 0.0676}
-MET_HOLE_AREA = 0.14
-VIA_SIZE = 0.15
-VIA_SPACE = 0.17
-VIA_ENCLOSURE = 0.055
-VIA_ENCLOSURE_END = 0.085
-
-# track grid in um
-# A via pad encloses its cut by VIA_ENCLOSURE_END on all four sides, which meets via.4a, via.5a,
-# m2.4 and m2.5 at once and is wider than Magic's via1 contact (0.26 um). Pads on neighbouring
-# grid points of either layer then keep MET_SPACE.
-VIA_PAD = round(VIA_SIZE + 2 * VIA_ENCLOSURE_END, 3)
-VIA_PITCH = round(VIA_SIZE + VIA_SPACE, 3)
-TRACK_PITCH = round(VIA_PAD + MET_SPACE, 3)
-TRACK_CLEARANCE = round(VIA_PAD / 2 + MET_SPACE, 3)
+BUCKET = 2000
 
 LAYERS = {"met1": "met1", "met2": "met2", "via1": "via"}
 MET1, MET2 = 0, 1
@@ -46,7 +32,24 @@ class RouteResult:
 
 
 @dataclass
-class _Landing:
+class Net:
+    name: str
+    width: int
+    groups: list[list[tuple]]
+
+    @property
+    def pad(self):
+        return max(VIA1_PAD, self.width)
+
+    @property
+    def inner_width(self):
+        """Width of the net's met2 over a keep-out, where a wide net would cover the via spots of other pins."""
+        return min(self.width, VIA1_PAD)
+
+
+@dataclass
+class Landing:
+    group: int
     ix: int
     iy: int
     cuts: list
@@ -70,20 +73,85 @@ def _tuple(box):
     return (box.left, box.bottom, box.right, box.top)
 
 
-def _um_point(box, dbu):
-    return f"({(box[0] + box[2]) / 2 * dbu:.3f}, {(box[1] + box[3]) / 2 * dbu:.3f})"
+def _um_point(box):
+    return f"({(box[0] + box[2]) / 2 * DBU:.3f}, {(box[1] + box[3]) / 2 * DBU:.3f})"
 
 
-class _Index:
+def _nm_box(box, what):
+    values = [box.left, box.bottom, box.right, box.top]
+    units = [int(round(v / DBU)) for v in values]
+    if any(abs(u * DBU - v) > 1e-6 or u % STEP for u, v in zip(units, values)):
+        raise RoutingError(f"{what} {box} is off the {GRID} um grid")
+    if units[0] >= units[2] or units[1] >= units[3]:
+        raise RoutingError(f"{what} {box} is empty")
+    return tuple(units)
+
+
+def cut_count(size):
+    """via1 cuts in a row across a pad of this size (nm)."""
+    return max(1, (size - 2 * VIA1_END + VIA1_SPACE) // VIA1_PITCH)
+
+
+# nets and pins
+
+def _join_touching(boxes):
+    parent = list(range(len(boxes)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i, j in itertools.combinations(range(len(boxes)), 2):
+        if _touch(boxes[i], boxes[j]):
+            parent[find(i)] = find(j)
+    groups = defaultdict(list)
+    for i, box in enumerate(boxes):
+        groups[find(i)].append(box)
+    return [groups[key] for key in sorted(groups)]
+
+
+def read_nets(nets, widths):
+    """Nets in input order, each with its width and its pins joined into groups of touching boxes (nm)."""
+    if not nets:
+        raise RoutingError("no nets to route")
+    unknown = set(widths) - set(nets)
+    if unknown:
+        raise RoutingError(f"widths given for unknown nets: {', '.join(sorted(unknown))}")
+    least = METAL_WIDTH * DBU
+    read = []
+    for name in nets:
+        width = widths.get(name, least)
+        units = int(round(width / DBU))
+        if units < METAL_WIDTH or units % (2 * STEP):
+            raise RoutingError(f"net {name}: width {width} um must be at least {least:g} um "
+                               f"and a multiple of {2 * GRID} um")
+        if units >= WIDE_METAL:
+            raise RoutingError(f"net {name}: width {width} um reaches the wide-metal rule ({WIDE_METAL * DBU:g} um)")
+        boxes = [_nm_box(box, f"pin of net {name}") for box in nets[name]]
+        if not boxes:
+            raise RoutingError(f"net {name} has no pins")
+        read.append(Net(name, units, _join_touching(boxes)))
+
+    for first, second in itertools.combinations(read, 2):
+        for a in itertools.chain.from_iterable(first.groups):
+            for b in itertools.chain.from_iterable(second.groups):
+                if _touch(a, b):
+                    raise RoutingError(f"pins of nets {first.name} and {second.name} touch at {_um_point(a)}")
+    return read
+
+
+class BoxIndex:
     """Boxes on one layer, bucketed, each with its owner (a net name, or None for fixed metal)."""
 
-    def __init__(self, bucket):
+    def __init__(self, bucket=BUCKET):
         self.bucket = bucket
         self.cells = defaultdict(list)
         self.reach = 0
 
     def copy(self):
-        other = _Index(self.bucket)
+        other = BoxIndex(self.bucket)
         other.cells = defaultdict(list, {key: list(items) for key, items in self.cells.items()})
         other.reach = self.reach
         return other
@@ -114,7 +182,6 @@ class _Index:
                     return True
         return False
 
-
     def crowding(self, box, owner, space):
         """How many boxes of other owners lie within spacing of box."""
         found = set()
@@ -126,298 +193,166 @@ class _Index:
         return len(found)
 
 
-class _Router:
-    def __init__(self, layout, top_cell, nets, keepouts, widths, margin, via_cost):
-        self.layout = layout
-        self.top = top_cell
-        self.dbu = layout.dbu
-        self.grid = self._units(GRID)
-        if abs(self.grid * self.dbu - GRID) > 1e-9:
-            raise RoutingError(f"database unit {self.dbu} does not divide the {GRID} um grid")
-        self.layers = {name: layout.layer(*kit.layer(kit_name)) for name, kit_name in LAYERS.items()}
+class Obstacles:
+    """The metal already drawn in the cell, with the met1 that each net owns before routing."""
 
-        self.pitch = self._units(TRACK_PITCH)
-        self.space = self._units(MET_SPACE)
-        self.wide_space = self._units(WIDE_SPACE)
-        self.via_space = self._units(VIA_SPACE)
-        self.cut = self._units(VIA_SIZE)
-        self.enclosure = self._units(VIA_ENCLOSURE)
-        self.enclosure_end = self._units(VIA_ENCLOSURE_END)
-        self.via_pitch = self._units(VIA_PITCH)
-        self.via_cost = self._units(via_cost if via_cost is not None else 2 * TRACK_PITCH)
-        self.spot_cost = self.pitch // 2
-        self.hole_area = int(round(MET_HOLE_AREA / self.dbu ** 2))
-
-        self._read_nets(nets, widths)
-        self.keepouts = [self._box(box, "keep-out") for box in keepouts]
-        self._read_existing()
-        self._build_grid(margin)
-
-    def _units(self, value):
-        return int(round(value / self.dbu))
-
-    def _box(self, box, what):
-        values = [box.left, box.bottom, box.right, box.top]
-        units = [self._units(v) for v in values]
-        if any(abs(u * self.dbu - v) > 1e-6 or u % self.grid for u, v in zip(units, values)):
-            raise RoutingError(f"{what} {box} is off the {GRID} um grid")
-        if units[0] >= units[2] or units[1] >= units[3]:
-            raise RoutingError(f"{what} {box} is empty")
-        return tuple(units)
-
-    # nets and pins
-
-    def _read_nets(self, nets, widths):
-        if not nets:
-            raise RoutingError("no nets to route")
-        unknown = set(widths) - set(nets)
-        if unknown:
-            raise RoutingError(f"widths given for unknown nets: {', '.join(sorted(unknown))}")
-        self.names = list(nets)
-        self.width = {}
-        self.groups = {}
-        for name in self.names:
-            width = widths.get(name, MET_WIDTH)
-            units = self._units(width)
-            if units < self._units(MET_WIDTH) or units % (2 * self.grid):
-                raise RoutingError(f"net {name}: width {width} um must be at least {MET_WIDTH} um and a multiple of {2 * GRID} um")
-            if width >= WIDE_METAL:
-                raise RoutingError(f"net {name}: width {width} um reaches the wide-metal rule ({WIDE_METAL} um)")
-            self.width[name] = units
-            boxes = [self._box(box, f"pin of net {name}") for box in nets[name]]
-            if not boxes:
-                raise RoutingError(f"net {name} has no pins")
-            self.groups[name] = self._join_touching(boxes)
-
-        for first, second in itertools.combinations(self.names, 2):
-            for a in itertools.chain.from_iterable(self.groups[first]):
-                for b in itertools.chain.from_iterable(self.groups[second]):
-                    if _touch(a, b):
-                        raise RoutingError(f"pins of nets {first} and {second} touch at {_um_point(a, self.dbu)}")
-
-    @staticmethod
-    def _join_touching(boxes):
-        parent = list(range(len(boxes)))
-
-        def find(i):
-            while parent[i] != i:
-                parent[i] = parent[parent[i]]
-                i = parent[i]
-            return i
-
-        for i, j in itertools.combinations(range(len(boxes)), 2):
-            if _touch(boxes[i], boxes[j]):
-                parent[find(i)] = find(j)
-        groups = defaultdict(list)
-        for i, box in enumerate(boxes):
-            groups[find(i)].append(box)
-        return [groups[key] for key in sorted(groups)]
-
-    # metal already in the cell
-
-    def _flat(self, layer):
-        region = db.Region(self.top.begin_shapes_rec(self.layers[layer]))
-        return region.merged()
-
-    def _read_existing(self):
-        self.existing = {name: self._flat(name) for name in LAYERS}
-        self.owned_met1 = defaultdict(db.Region)
-        self.base = {name: _Index(self._units(2.0)) for name in LAYERS}
+    def __init__(self, layout, top_cell, nets):
+        layers = {name: layout.layer(*kit.layer(kit_name)) for name, kit_name in LAYERS.items()}
+        self.fixed = {name: db.Region(top_cell.begin_shapes_rec(layer)).merged() for name, layer in layers.items()}
+        self.pin_metal = defaultdict(db.Region)
+        self.index = {name: BoxIndex() for name in LAYERS}
 
         pin_owner = []
-        for name in self.names:
-            for box in itertools.chain.from_iterable(self.groups[name]):
-                if not (db.Region(db.Box(*box)) - self.existing["met1"]).is_empty():
-                    raise RoutingError(f"net {name}: pin at {_um_point(box, self.dbu)} is not drawn on met1")
-                pin_owner.append((box, name))
-                self.base["met1"].add(box, name, self.space)
-                self.owned_met1[name].insert(db.Box(*box))
+        for net in nets:
+            for box in itertools.chain.from_iterable(net.groups):
+                if not (db.Region(db.Box(*box)) - self.fixed["met1"]).is_empty():
+                    raise RoutingError(f"net {net.name}: pin at {_um_point(box)} is not drawn on met1")
+                pin_owner.append((box, net.name))
+                self.index["met1"].add(box, net.name, METAL_SPACE)
+                self.pin_metal[net.name].insert(db.Box(*box))
 
         for layer in ("met1", "met2"):
-            for polygon in self.existing[layer].each():
+            for polygon in self.fixed[layer].each():
                 owners = set()
                 if layer == "met1":
                     owners = {name for box, name in pin_owner if polygon.touches(db.Box(*box))}
                 if len(owners) > 1:
                     raise RoutingError(f"pins of nets {' and '.join(sorted(owners))} are already joined on met1")
                 owner = owners.pop() if owners else None
-                space = self.wide_space if self._is_wide(polygon) else self.space
+                space = WIDE_SPACE if self._is_wide(polygon) else METAL_SPACE
                 if owner is not None:
-                    self.owned_met1[owner].insert(polygon)
+                    self.pin_metal[owner].insert(polygon)
                 for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
-                    self.base[layer].add(_tuple(piece.bbox()), owner, space)
-        for polygon in self.existing["via1"].each():
-            self.base["via1"].add(_tuple(polygon.bbox()), None, self.via_space)
+                    self.index[layer].add(_tuple(piece.bbox()), owner, space)
+        for polygon in self.fixed["via1"].each():
+            self.index["via1"].add(_tuple(polygon.bbox()), None, VIA1_SPACE)
 
-    def _is_wide(self, polygon):
-        half = self._units(WIDE_METAL / 2)
-        return not db.Region(polygon).sized(-half + 1).is_empty()
+    @staticmethod
+    def _is_wide(polygon):
+        return not db.Region(polygon).sized(-WIDE_METAL // 2 + 1).is_empty()
 
-    # grid
+    def fresh(self):
+        """Indexes of the fixed metal for one routing attempt, to which the routed metal is added."""
+        return {layer: index.copy() for layer, index in self.index.items()}
 
-    def _build_grid(self, margin):
-        boxes = list(self.keepouts) + [box for name in self.names for group in self.groups[name] for box in group]
-        left = min(b[0] for b in boxes) - margin * self.pitch
-        bottom = min(b[1] for b in boxes) - margin * self.pitch
-        right = max(b[2] for b in boxes) + margin * self.pitch
-        top = max(b[3] for b in boxes) + margin * self.pitch
-        xs = set(range(-(-left // self.pitch) * self.pitch, right + 1, self.pitch))
-        ys = set(range(-(-bottom // self.pitch) * self.pitch, top + 1, self.pitch))
+
+class TrackGrid:
+    """Tracks every TRACK_PITCH in x and y, plus a row through every pin and columns spread
+    along it, and the landings (via1 spots) of every pin group on them."""
+
+    def __init__(self, nets, keepouts, margin):
+        self.keepouts = keepouts
+        boxes = list(keepouts) + [box for net in nets for group in net.groups for box in group]
+        left = min(b[0] for b in boxes) - margin * TRACK_PITCH
+        bottom = min(b[1] for b in boxes) - margin * TRACK_PITCH
+        right = max(b[2] for b in boxes) + margin * TRACK_PITCH
+        top = max(b[3] for b in boxes) + margin * TRACK_PITCH
+        xs = set(range(-(-left // TRACK_PITCH) * TRACK_PITCH, right + 1, TRACK_PITCH))
+        ys = set(range(-(-bottom // TRACK_PITCH) * TRACK_PITCH, top + 1, TRACK_PITCH))
 
         plans = {}
-        for name in self.names:
-            for number, group in enumerate(self.groups[name]):
+        for net in nets:
+            for number, group in enumerate(net.groups):
                 for box in group:
-                    plan = self._landing_plan(name, box)
+                    plan = self._landing_plan(box)
                     if plan is None:
                         continue
                     low, high, y = plan
                     ys.add(y)
-                    fit = (high - low) // self.pitch + 1
+                    fit = (high - low) // TRACK_PITCH + 1
                     if fit == 1:
-                        xs.add((low + high) // 2 // self.grid * self.grid)
+                        xs.add((low + high) // 2 // STEP * STEP)
                     else:
-                        xs.update(low + k * (high - low) // (fit - 1) // self.grid * self.grid for k in range(fit))
-                    plans[(name, number, box)] = plan
+                        xs.update(low + k * (high - low) // (fit - 1) // STEP * STEP for k in range(fit))
+                    plans[(net.name, number, box)] = plan
         self.xs = sorted(xs)
         self.ys = sorted(ys)
         self.column = {x: i for i, x in enumerate(self.xs)}
         self.row = {y: i for i, y in enumerate(self.ys)}
 
         self.landings = {}
-        self.spots = _Index(self._units(2.0))
-        for name in self.names:
-            for number, group in enumerate(self.groups[name]):
+        self.spots = BoxIndex()
+        for net in nets:
+            for number, group in enumerate(net.groups):
                 spots = {}
                 for box in group:
-                    plan = plans.get((name, number, box))
+                    plan = plans.get((net.name, number, box))
                     if plan is None:
                         continue
                     low, high, y = plan
                     for x in self.xs:
                         if low <= x <= high and (self.column[x], self.row[y]) not in spots:
-                            spots[(self.column[x], self.row[y])] = self._landing(name, box, x, y)
+                            spots[(self.column[x], self.row[y])] = self._landing(number, box, x, y)
                 if not spots:
-                    raise RoutingError(f"net {name}: pin at {_um_point(group[0], self.dbu)} is too small for a via1")
-                self.landings[(name, number)] = spots
+                    raise RoutingError(f"net {net.name}: pin at {_um_point(group[0])} is too small for a via1")
+                self.landings[(net.name, number)] = spots
                 for landing in spots.values():
-                    self.spots.add(landing.met2, name, self.space)
+                    self.spots.add(landing.met2, net.name, METAL_SPACE)
 
-    def _pad(self, name):
-        return max(self._units(VIA_PAD), self.width[name])
+    # landings
 
-    def _cut_count(self, size):
-        return max(1, (size - 2 * self.enclosure_end + self.via_space) // self.via_pitch)
-
-    def _landing_columns(self, name, box):
-        return max(1, min(self._cut_count(self._pad(name)), self._cut_count(box[2] - box[0])))
-
-    def _landing_plan(self, name, box):
-        columns = self._landing_columns(name, box)
-        span = columns * self.cut + (columns - 1) * self.via_space
-        low = box[0] + self.enclosure_end + span // 2
-        high = box[2] - self.enclosure_end - span // 2
+    @staticmethod
+    def _landing_plan(box):
+        low = box[0] + VIA1_END + VIA1 // 2
+        high = box[2] - VIA1_END - VIA1 // 2
         if low > high:
             return None
-        middle = (box[1] + box[3]) // 2 // self.grid * self.grid
-        lowest = box[1] + self.enclosure + self.cut // 2
-        highest = box[3] - self.enclosure - self.cut // 2
+        middle = (box[1] + box[3]) // 2 // STEP * STEP
+        lowest = box[1] + VIA1_ENC + VIA1 // 2
+        highest = box[3] - VIA1_ENC - VIA1 // 2
         y = min(max(middle, lowest), highest) if lowest <= highest else middle
         return low, high, y
 
-    def _landing(self, name, box, x, y):
-        pad = self._pad(name) // 2
-        columns = self._landing_columns(name, box)
-        first = x - (columns - 1) * self.via_pitch // 2
-        half = self.cut // 2
-        cuts = [(first + k * self.via_pitch - half, y - half, first + k * self.via_pitch + half, y + half) for k in range(columns)]
-        span = cuts[-1][2] - cuts[0][0]
+    def _landing(self, number, box, x, y):
+        """One cut under a met2 pad of VIA1_PAD, whatever the net's width, so that a wide net
+        leaves the via spots of the pins beside it free."""
+        half = VIA1 // 2
+        pad = VIA1_PAD // 2
         met1 = None
-        if box[3] - box[1] < self.cut + 2 * self.enclosure or not (box[1] + self.enclosure + half <= y <= box[3] - self.enclosure - half):
-            reach = span // 2 + self.enclosure_end
-            met1 = (x - reach, y - half - self.enclosure, x + reach, y + half + self.enclosure)
-        return _Landing(self.column[x], self.row[y], cuts, (x - pad, y - pad, x + pad, y + pad), met1)
+        if box[3] - box[1] < VIA1 + 2 * VIA1_ENC or not (box[1] + VIA1_ENC + half <= y <= box[3] - VIA1_ENC - half):
+            met1 = (x - pad, y - half - VIA1_ENC, x + pad, y + half + VIA1_ENC)
+        return Landing(number, self.column[x], self.row[y], [(x - half, y - half, x + half, y + half)],
+                       (x - pad, y - pad, x + pad, y + pad), met1)
 
     # shapes of one step
 
-    def _wire(self, name, layer, a, b):
-        half = self.width[name] // 2
+    def in_keepout(self, box):
+        return any(_overlap(box, keepout) for keepout in self.keepouts)
+
+    def wire(self, net, layer, a, b):
+        """The wire of one step. met2 narrows to net.inner_width where its full width would
+        overlap a keep-out, and on a step shorter than the least metal width, whose full
+        width would leave a ledge too thin for the width rule beside narrowed metal."""
         if layer == MET1:
+            half = net.width // 2
             x0, x1 = sorted((self.xs[a[1]], self.xs[b[1]]))
             y = self.ys[a[2]]
             return (x0, y - half, x1, y + half)
         y0, y1 = sorted((self.ys[a[2]], self.ys[b[2]]))
         x = self.xs[a[1]]
-        return (x - half, y0, x + half, y1)
+        box = (x - net.width // 2, y0, x + net.width // 2, y1)
+        if net.width > net.inner_width and (y1 - y0 < METAL_WIDTH or self.in_keepout(box)):
+            half = net.inner_width // 2
+            box = (x - half, y0, x + half, y1)
+        return box
 
-    def _via(self, name, ix, iy):
+    def via(self, net, ix, iy):
+        """The pad and cuts of a change of layer at a grid point, as wide as the net."""
         x, y = self.xs[ix], self.ys[iy]
-        pad = self._pad(name) // 2
+        pad = net.pad // 2
         box = (x - pad, y - pad, x + pad, y + pad)
-        count = self._cut_count(2 * pad)
-        offset = (count - 1) * self.via_pitch // 2
-        half = self.cut // 2
+        count = cut_count(2 * pad)
+        offset = (count - 1) * VIA1_PITCH // 2
+        half = VIA1 // 2
         cuts = []
         for i in range(count):
             for j in range(count):
-                cx = x - offset + i * self.via_pitch
-                cy = y - offset + j * self.via_pitch
+                cx = x - offset + i * VIA1_PITCH
+                cy = y - offset + j * VIA1_PITCH
                 cuts.append((cx - half, cy - half, cx + half, cy + half))
         return box, cuts
 
-    def _met1_free(self, name, box):
-        if any(_overlap(box, keepout) for keepout in self.keepouts):
-            return False
-        return not self.index["met1"].blocked(box, name, self.space)
-
-    def _cuts_free(self, name, cuts):
-        return not any(self.index["via1"].blocked(cut, name, self.via_space) for cut in cuts)
-
-    def _step_free(self, name, a, b):
-        key = (a, b) if a <= b else (b, a)
-        cached = self.cache.get(key)
-        if cached is not None:
-            return cached
-        if a[0] != b[0]:
-            box, cuts = self._via(name, a[1], a[2])
-            free = (self._met1_free(name, box)
-                    and not self.index["met2"].blocked(box, name, self.space)
-                    and self._cuts_free(name, cuts))
-        elif a[0] == MET1:
-            free = self._met1_free(name, self._wire(name, MET1, a, b))
-        else:
-            free = not self.index["met2"].blocked(self._wire(name, MET2, a, b), name, self.space)
-        self.cache[key] = free
-        return free
-
-    def _covers_spot(self, name, a, b):
-        key = ("spot", a, b) if a <= b else ("spot", b, a)
-        cached = self.cache.get(key)
-        if cached is None:
-            if a[0] != b[0]:
-                box = self._via(name, a[1], a[2])[0]
-            else:
-                box = self._wire(name, MET2, a, b)
-            cached = self.spots.crowding(box, name, self.space)
-            self.cache[key] = cached
-        return cached
-
-    def _landing_penalty(self, name, landing):
-        return self.spot_cost * self.spots.crowding(landing.met2, name, self.space)
-
-    def _landing_free(self, name, landing):
-        key = ("landing", id(landing))
-        cached = self.cache.get(key)
-        if cached is None:
-            cached = (not self.index["met2"].blocked(landing.met2, name, self.space)
-                      and self._cuts_free(name, landing.cuts)
-                      and (landing.met1 is None or not self.index["met1"].blocked(landing.met1, name, self.space)))
-            self.cache[key] = cached
-        return cached
-
-    # search
-
-    def _neighbours(self, node):
+    def neighbours(self, node, via_cost):
         layer, ix, iy = node
         if layer == MET1:
             if ix > 0:
@@ -429,73 +364,154 @@ class _Router:
                 yield (MET2, ix, iy - 1), self.ys[iy] - self.ys[iy - 1]
             if iy + 1 < len(self.ys):
                 yield (MET2, ix, iy + 1), self.ys[iy + 1] - self.ys[iy]
-        yield (1 - layer, ix, iy), self.via_cost
+        yield (1 - layer, ix, iy), via_cost
 
-    def _connect(self, name, sources, targets):
-        """A* from sources {node: (cost, start landing or None)} to any landing in targets."""
-        x0 = min(self.xs[ix] for ix, _ in targets)
-        x1 = max(self.xs[ix] for ix, _ in targets)
-        y0 = min(self.ys[iy] for _, iy in targets)
-        y1 = max(self.ys[iy] for _, iy in targets)
+
+def search(sources, finish, neighbours, free, estimate):
+    """A* from sources {node: cost} to the node of least total cost at which finish(node)
+    gives a cost to end there (None where it can't). neighbours(node) yields (step, cost), and
+    free(node, step) is asked only of steps that would lower a cost. Returns the path as a
+    list of nodes, or None."""
+    counter = itertools.count()
+    heap = []
+    best = {}
+    ended = {}
+    parent = {}
+    for node, cost in sources.items():
+        best[node] = cost
+        heapq.heappush(heap, (cost + estimate(node), cost, next(counter), node, False))
+
+    while heap:
+        _, cost, _, node, end = heapq.heappop(heap)
+        if end:
+            path = [node]
+            while node in parent:
+                node = parent[node]
+                path.append(node)
+            path.reverse()
+            return path
+        if cost > best.get(node, math.inf):
+            continue
+        extra = finish(node)
+        if extra is not None and cost + extra < ended.get(node, math.inf):
+            ended[node] = cost + extra
+            heapq.heappush(heap, (cost + extra, cost + extra, next(counter), node, True))
+        for step, length in neighbours(node):
+            total = cost + length
+            if total >= best.get(step, math.inf) or not free(node, step):
+                continue
+            best[step] = total
+            parent[step] = node
+            heapq.heappush(heap, (total + estimate(step), total, next(counter), step, False))
+    return None
+
+
+class Router:
+    """Routes the nets one at a time, widest first, and retries with a failed net moved to the front."""
+
+    def __init__(self, nets, obstacles, grid, via_cost):
+        self.nets = {net.name: net for net in nets}
+        self.names = [net.name for net in nets]
+        self.obstacles = obstacles
+        self.grid = grid
+        self.via_cost = via_cost
+        self.spot_cost = TRACK_PITCH // 2
+        self.order = []
+        self.index = obstacles.fresh()
+        self.routed = {}
+        self.step_cache = {}
+        self.spot_cache = {}
+        self.landing_cache = {}
+
+    def _forget(self):
+        self.step_cache.clear()
+        self.spot_cache.clear()
+        self.landing_cache.clear()
+
+    # what a step may use
+
+    def _met1_free(self, name, box):
+        return not self.grid.in_keepout(box) and not self.index["met1"].blocked(box, name, METAL_SPACE)
+
+    def _cuts_free(self, name, cuts):
+        return not any(self.index["via1"].blocked(cut, name, VIA1_SPACE) for cut in cuts)
+
+    def _step_free(self, net, a, b):
+        key = (a, b) if a <= b else (b, a)
+        free = self.step_cache.get(key)
+        if free is None:
+            if a[0] != b[0]:
+                box, cuts = self.grid.via(net, a[1], a[2])
+                free = (self._met1_free(net.name, box)
+                        and not self.index["met2"].blocked(box, net.name, METAL_SPACE)
+                        and self._cuts_free(net.name, cuts))
+            elif a[0] == MET1:
+                free = self._met1_free(net.name, self.grid.wire(net, MET1, a, b))
+            else:
+                free = not self.index["met2"].blocked(self.grid.wire(net, MET2, a, b), net.name, METAL_SPACE)
+            self.step_cache[key] = free
+        return free
+
+    def _spots_covered(self, net, a, b):
+        key = (a, b) if a <= b else (b, a)
+        count = self.spot_cache.get(key)
+        if count is None:
+            box = self.grid.via(net, a[1], a[2])[0] if a[0] != b[0] else self.grid.wire(net, MET2, a, b)
+            count = self.grid.spots.crowding(box, net.name, METAL_SPACE)
+            self.spot_cache[key] = count
+        return count
+
+    def _landing_penalty(self, name, landing):
+        return self.spot_cost * self.grid.spots.crowding(landing.met2, name, METAL_SPACE)
+
+    def _landing_free(self, name, landing):
+        key = (landing.group, landing.ix, landing.iy)
+        free = self.landing_cache.get(key)
+        if free is None:
+            free = (not self.index["met2"].blocked(landing.met2, name, METAL_SPACE)
+                    and self._cuts_free(name, landing.cuts)
+                    and (landing.met1 is None or not self.index["met1"].blocked(landing.met1, name, METAL_SPACE)))
+            self.landing_cache[key] = free
+        return free
+
+    # one connection
+
+    def _connect(self, net, sources, targets):
+        """The cheapest path from sources {node: (cost, landing or None)} to a free landing of targets."""
+        xs, ys = self.grid.xs, self.grid.ys
+        x0 = min(xs[ix] for ix, _ in targets)
+        x1 = max(xs[ix] for ix, _ in targets)
+        y0 = min(ys[iy] for _, iy in targets)
+        y1 = max(ys[iy] for _, iy in targets)
 
         def estimate(node):
-            x, y = self.xs[node[1]], self.ys[node[2]]
+            x, y = xs[node[1]], ys[node[2]]
             distance = max(x0 - x, 0, x - x1) + max(y0 - y, 0, y - y1)
             return distance + self.via_cost * (2 if node[0] == MET1 else 1)
 
-        counter = itertools.count()
-        heap = []
-        best = {}
-        parent = {}
-        for node, (cost, start) in sources.items():
-            best[node] = cost
-            parent[node] = start
-            heapq.heappush(heap, (cost + estimate(node), cost, next(counter), node))
+        def finish(node):
+            if node[0] != MET2:
+                return None
+            landing = targets.get((node[1], node[2]))
+            if landing is None or not self._landing_free(net.name, landing):
+                return None
+            return self.via_cost + self._landing_penalty(net.name, landing)
 
-        while heap:
-            _, cost, _, node = heapq.heappop(heap)
-            if node[0] == "sink":
-                return self._trace(node, parent)
-            if cost > best.get(node, float("inf")):
-                continue
-            if node[0] == MET2:
-                landing = targets.get((node[1], node[2]))
-                if landing is not None and self._landing_free(name, landing):
-                    sink = ("sink", node[1], node[2])
-                    total = cost + self.via_cost + self._landing_penalty(name, landing)
-                    if total < best.get(sink, float("inf")):
-                        best[sink] = total
-                        parent[sink] = (node, landing)
-                        heapq.heappush(heap, (total, total, next(counter), sink))
-            for step, length in self._neighbours(node):
-                total = cost + length
+        def neighbours(node):
+            for step, length in self.grid.neighbours(node, self.via_cost):
                 if step[0] == MET2:
-                    total += self.spot_cost * self._covers_spot(name, node, step)
-                if total >= best.get(step, float("inf")):
-                    continue
-                if not self._step_free(name, node, step):
-                    continue
-                best[step] = total
-                parent[step] = node
-                heapq.heappush(heap, (total + estimate(step), total, next(counter), step))
-        return None
+                    length += self.spot_cost * self._spots_covered(net, node, step)
+                yield step, length
 
-    @staticmethod
-    def _trace(sink, parent):
-        node, end = parent[sink]
-        path = [node]
-        while isinstance(parent[node], tuple):
-            node = parent[node]
-            path.append(node)
-        start = parent[node]
-        path.reverse()
-        return start, path, end
+        path = search({node: cost for node, (cost, _) in sources.items()}, finish, neighbours,
+                      lambda a, b: self._step_free(net, a, b), estimate)
+        if path is None:
+            return None
+        return sources[path[0]][1], path, targets[(path[-1][1], path[-1][2])]
 
-    # one net
-
-    def _route_net(self, name):
-        self.cache = {}
-        groups = self.groups[name]
+    def _route_net(self, net):
+        self._forget()
+        groups = net.groups
         if len(groups) < 2:
             return True, None
         connected = {0}
@@ -514,13 +530,13 @@ class _Router:
 
             sources = {node: (0, None) for node in sorted(tree)}
             for done in sorted(connected):
-                for (ix, iy), landing in self.landings[(name, done)].items():
+                for (ix, iy), landing in self.grid.landings[(net.name, done)].items():
                     node = (MET2, ix, iy)
-                    if node not in sources and self._landing_free(name, landing):
-                        sources[node] = (self.via_cost + self._landing_penalty(name, landing), landing)
-            found = self._connect(name, sources, self.landings[(name, number)])
+                    if node not in sources and self._landing_free(net.name, landing):
+                        sources[node] = (self.via_cost + self._landing_penalty(net.name, landing), landing)
+            found = self._connect(net, sources, self.grid.landings[(net.name, number)])
             if found is None:
-                return False, f"no path reaches its pin at {_um_point(groups[number][0], self.dbu)}"
+                return False, f"no path reaches its pin at {_um_point(groups[number][0])}"
 
             start, path, end = found
             added = {"met1": [], "met2": [], "via1": []}
@@ -533,21 +549,21 @@ class _Router:
                     added["met1"].append(landing.met1)
             for a, b in zip(path, path[1:]):
                 if a[0] != b[0]:
-                    box, cuts = self._via(name, a[1], a[2])
+                    box, cuts = self.grid.via(net, a[1], a[2])
                     added["met1"].append(box)
                     added["met2"].append(box)
                     added["via1"].extend(cuts)
                 else:
-                    added["met1" if a[0] == MET1 else "met2"].append(self._wire(name, a[0], a, b))
+                    added["met1" if a[0] == MET1 else "met2"].append(self.grid.wire(net, a[0], a, b))
             for layer, boxes in added.items():
-                space = self.via_space if layer == "via1" else self.space
+                space = VIA1_SPACE if layer == "via1" else METAL_SPACE
                 for box in boxes:
-                    self.index[layer].add(box, name, space)
+                    self.index[layer].add(box, net.name, space)
                 shapes[layer].extend(boxes)
             tree.update(path)
             connected.add(number)
-            self.cache = {}
-        if not self._mend(name, shapes):
+            self._forget()
+        if not self._mend(net.name, shapes):
             return False, "closing a gap within the net would come too near another net"
         return True, shapes
 
@@ -563,50 +579,51 @@ class _Router:
         """
         kept = []
         for cut in shapes["via1"]:
-            if not any(_overlap(_grow(cut, self.via_space), other) for other in kept):
+            if not any(_overlap(_grow(cut, VIA1_SPACE), other) for other in kept):
                 kept.append(cut)
         shapes["via1"] = kept
 
-        half = self.space // 2
+        half = METAL_SPACE // 2
+        pin_metal = self.obstacles.pin_metal[name]
         for layer in ("met1", "met2"):
             region = db.Region([db.Box(*b) for b in shapes[layer]])
             if layer == "met1":
-                region += self.owned_met1[name]
+                region += pin_metal
             region.merge()
             closed = region.sized(half).sized(-half)
             fill = closed - region
             for polygon in closed.each():
                 for hole in range(polygon.holes()):
                     opening = db.Polygon(list(polygon.each_point_hole(hole)))
-                    if opening.area() < self.hole_area:
+                    if opening.area() < METAL_HOLE_AREA:
                         fill.insert(opening)
             for polygon in fill.merged().each():
                 for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
                     box = _tuple(piece.bbox())
-                    if self.index[layer].blocked(box, name, self.space, notches=False):
+                    if self.index[layer].blocked(box, name, METAL_SPACE, notches=False):
                         return False
-                    if layer == "met1" and any(_overlap(box, k) for k in self.keepouts) and not self._on_pin(name, box):
+                    if layer == "met1" and self.grid.in_keepout(box) and not self._on_pin(name, box):
                         return False
-                    self.index[layer].add(box, name, self.space)
+                    self.index[layer].add(box, name, METAL_SPACE)
                     shapes[layer].append(box)
         return True
 
     def _on_pin(self, name, box):
-        inside = db.Region(db.Box(*box)) - self.owned_met1[name].sized(self.space)
+        inside = db.Region(db.Box(*box)) - self.obstacles.pin_metal[name].sized(METAL_SPACE)
         return inside.is_empty()
 
     def run(self, attempts):
-        order = sorted(self.names, key=lambda n: (-self.width[n], self.names.index(n)))
+        order = sorted(self.names, key=lambda n: (-self.nets[n].width, self.names.index(n)))
         attempts = attempts or len(order) + 1
         tried = set()
         failure = None
         for _ in range(attempts):
             tried.add(tuple(order))
-            self.index = {layer: index.copy() for layer, index in self.base.items()}
+            self.index = self.obstacles.fresh()
             self.routed = {}
             failure = None
             for name in order:
-                ok, detail = self._route_net(name)
+                ok, detail = self._route_net(self.nets[name])
                 if not ok:
                     failure = (name, detail, [n for n in order if n in self.routed])
                     break
@@ -621,70 +638,6 @@ class _Router:
         blockers = ", ".join(before) if before else "none"
         raise RoutingError(f"net {name} cannot be routed: {reason} (nets routed before it: {blockers})")
 
-    # proof of the result
-
-    def validate(self):
-        owned = {}
-        for name in self.names:
-            routed = self.routed.get(name) or {"met1": [], "met2": [], "via1": []}
-            owned[name] = {
-                "met1": db.Region([db.Box(*b) for b in routed["met1"]]) + self.owned_met1[name],
-                "met2": db.Region([db.Box(*b) for b in routed["met2"]]),
-                "via1": db.Region([db.Box(*b) for b in routed["via1"]]),
-            }
-        claimed = db.Region()
-        for name in self.names:
-            claimed += self.owned_met1[name]
-        owned[None] = {
-            "met1": self.existing["met1"] - claimed,
-            "met2": self.existing["met2"].dup(),
-            "via1": self.existing["via1"].dup(),
-        }
-        errors = spacing_errors(owned, self.dbu)
-
-        pins = {name: [db.Box(*b) for group in self.groups[name] for b in group] for name in self.names}
-        errors += connectivity_errors({layer: sum((owned[o][layer] for o in owned), db.Region()) for layer in LAYERS},
-                                      pins, self.dbu)
-
-        keepouts = db.Region([db.Box(*b) for b in self.keepouts])
-        enclosure = self.enclosure
-        for name in self.names:
-            routed = self.routed.get(name)
-            if not routed:
-                continue
-            wires = db.Region([db.Box(*b) for b in routed["met1"]]) - self.owned_met1[name].sized(self.space)
-            inside = wires & keepouts
-            if not inside.is_empty():
-                errors.append(f"met1: net {name} enters a keep-out at {_um_point(_tuple(inside.bbox()), self.dbu)}")
-            for cut in routed["via1"]:
-                grown = db.Region(db.Box(*_grow(cut, enclosure)))
-                for layer in ("met1", "met2"):
-                    if not (grown - owned[name][layer]).is_empty():
-                        errors.append(f"via1: net {name} cut at {_um_point(cut, self.dbu)} lacks {layer} enclosure")
-        if errors:
-            raise RoutingError("routing result fails its own check: " + "; ".join(errors))
-
-    def result(self):
-        shapes, length, vias = {}, {}, {}
-        for name in self.names:
-            routed = self.routed.get(name) or {"met1": [], "met2": [], "via1": []}
-            shapes[name] = {layer: [db.Box(*b).to_dtype(self.dbu) for b in boxes] for layer, boxes in routed.items()}
-            wires = [b for layer in ("met1", "met2") for b in routed[layer]]
-            length[name] = sum(max(b[2] - b[0], b[3] - b[1]) for b in wires) * self.dbu
-            vias[name] = len(routed["via1"])
-        return RouteResult(shapes, length, vias, list(self.order))
-
-    def draw(self):
-        for name in self.names:
-            routed = self.routed.get(name)
-            if not routed:
-                continue
-            for layer in ("met1", "met2"):
-                region = db.Region([db.Box(*b) for b in routed[layer]]).merged()
-                self.top.shapes(self.layers[layer]).insert(region)
-            for cut in routed["via1"]:
-                self.top.shapes(self.layers["via1"]).insert(db.Box(*cut))
-
 
 def route(layout, top_cell, nets, keepouts, widths=None, *, margin=3, attempts=None, via_cost=None, draw=True):
     """Wire nets on met1 (horizontal) and met2 (vertical) with via1, and draw them in top_cell.
@@ -692,176 +645,48 @@ def route(layout, top_cell, nets, keepouts, widths=None, *, margin=3, attempts=N
     nets maps a net name to its pins, met1 boxes in top-cell um, each drawn on met1 in the
     cell. Touching pins of one net count as one pin. keepouts are boxes that met1 routing
     never enters, apart from metal that joins a pin of its own net. widths gives a wire
-    width in um per net (default MET_WIDTH, below WIDE_METAL).
+    width in um per net (default the least met1 width, below the wide-metal rule).
 
-    The grid has a track every TRACK_PITCH in x and y, plus a row through every pin and
-    columns spread along every pin, so each pin can take as many vias as fit on it. Nets
-    are routed one at a time, widest first, by an A* search from the net's tree to its
-    nearest unconnected pin. met2 that covers a via spot of another net's pin costs extra,
-    so that pins stay reachable. A net that fails is moved to the front and all nets are
-    routed again, up to `attempts` orders. Nothing is drawn unless every net is routed
-    and the result passes spacing_errors and connectivity_errors; else RoutingError names
-    the nets.
+    A pin is landed with cuts in a row along it under a met2 pad one via pad high, and a
+    wide net's met2 narrows to that pad's width over a keep-out, so that it leaves the via
+    spots of the pins beside it free; it takes its full width outside. Nets are routed one
+    at a time, widest first, by an A* search from the net's tree to its nearest unconnected
+    pin. met2 that covers a via spot of another net's pin costs extra, so that pins stay
+    reachable. A net that fails is moved to the front and all nets are routed again, up to
+    `attempts` orders. Nothing is drawn unless every net is routed and the result passes
+    route_checks.wiring_errors; else RoutingError names the nets.
     """
-    router = _Router(layout, top_cell, nets, keepouts, widths or {}, margin, via_cost)
+    if abs(layout.dbu - DBU) > 1e-12:
+        raise RoutingError(f"layout dbu is {layout.dbu} um; the router works in {DBU} um")
+    read = read_nets(nets, widths or {})
+    keepout_boxes = [_nm_box(box, "keep-out") for box in keepouts]
+    obstacles = Obstacles(layout, top_cell, read)
+    grid = TrackGrid(read, keepout_boxes, margin)
+    cost = int(round(via_cost / DBU)) if via_cost is not None else 2 * TRACK_PITCH
+    router = Router(read, obstacles, grid, cost)
     router.run(attempts)
-    router.validate()
+
+    pins = {net.name: [db.Box(*b) for group in net.groups for b in group] for net in read}
+    errors = wiring_errors(router.routed, obstacles.pin_metal, obstacles.fixed, keepout_boxes, pins)
+    if errors:
+        raise RoutingError("routing result fails its own check: " + "; ".join(errors))
+
     if draw:
-        router.draw()
-    return router.result()
-
-
-# geometric checks of a result
-
-def _region(items, dbu):
-    if isinstance(items, db.Region):
-        return items.merged()
-    region = db.Region()
-    for item in items:
-        if isinstance(item, db.DBox):
-            region.insert(db.Box(int(round(item.left / dbu)), int(round(item.bottom / dbu)),
-                                 int(round(item.right / dbu)), int(round(item.top / dbu))))
-        else:
-            region.insert(item)
-    return region.merged()
-
-
-def _owner_name(owner):
-    return "(fixed metal)" if owner is None else owner
-
-
-def _where(pairs, dbu):
-    first = next(iter(pairs.each()))
-    box = first.bbox()
-    return f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f})"
-
-
-def spacing_errors(owned, dbu=0.001):
-    """Shorts and spacing errors between owners, and notches or narrow metal within one owner.
-
-    owned maps an owner (a net name, or None for metal that no net claims) to
-    {layer: DBoxes in um or a Region in database units} for met1, met2 and via1. Pairs of
-    unclaimed metal are not compared with each other.
-    """
-    errors = []
-    rules = {"met1": (MET_SPACE, MET_WIDTH), "met2": (MET_SPACE, MET_WIDTH), "via1": (VIA_SPACE, VIA_SIZE)}
-    unknown = {layer for shapes in owned.values() for layer in shapes} - set(rules)
-    if unknown:
-        raise ValueError(f"unknown layers: {', '.join(sorted(unknown))}")
-    half_wide = int(round(WIDE_METAL / 2 / dbu))
-    for layer, (space_um, width_um) in rules.items():
-        space = int(round(space_um / dbu))
-        wide_space = int(round(WIDE_SPACE / dbu))
-        width = int(round(width_um / dbu))
-        regions = {owner: _region(shapes.get(layer, []), dbu) for owner, shapes in owned.items()}
-        regions = {owner: region for owner, region in regions.items() if not region.is_empty()}
-        names = sorted(regions, key=lambda o: (o is None, o or ""))
-
-        for owner in names:
-            if owner is None:
+        layers = {name: layout.layer(*kit.layer(kit_name)) for name, kit_name in LAYERS.items()}
+        for name in router.names:
+            routed = router.routed.get(name)
+            if not routed:
                 continue
-            region = regions[owner]
-            notches = region.space_check(space)
-            if not notches.is_empty():
-                errors.append(f"{layer}: net {owner} has metal closer than {space_um} um to itself at {_where(notches, dbu)}")
-            narrow = region.width_check(width)
-            if not narrow.is_empty():
-                errors.append(f"{layer}: net {owner} is narrower than {width_um} um at {_where(narrow, dbu)}")
-            if layer != "via1":
-                for polygon in region.each():
-                    centre = polygon.bbox().center()
-                    place = f"({centre.x * dbu:.3f}, {centre.y * dbu:.3f})"
-                    if polygon.area() * dbu ** 2 < MET_AREA[layer] - 1e-9:
-                        errors.append(f"{layer}: net {owner} has a piece under {MET_AREA[layer]} um2 at {place}")
-                    for hole in range(polygon.holes()):
-                        if db.Polygon(list(polygon.each_point_hole(hole))).area() * dbu ** 2 < MET_HOLE_AREA - 1e-9:
-                            errors.append(f"{layer}: net {owner} encloses a hole under {MET_HOLE_AREA} um2 near {place}")
-            if layer == "via1":
-                for polygon in region.each():
-                    box = polygon.bbox()
-                    if not polygon.is_box() or box.width() != width or box.height() != width:
-                        errors.append(f"via1: net {owner} has a cut that is not a {VIA_SIZE} um square "
-                                      f"at ({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f})")
+            for layer in ("met1", "met2"):
+                top_cell.shapes(layers[layer]).insert(db.Region([db.Box(*b) for b in routed[layer]]).merged())
+            for cut in routed["via1"]:
+                top_cell.shapes(layers["via1"]).insert(db.Box(*cut))
 
-        wide = {}
-        if layer != "via1":
-            for owner in names:
-                opened = regions[owner].sized(-half_wide + 1).sized(half_wide - 1)
-                wide[owner] = regions[owner].interacting(opened) if not opened.is_empty() else db.Region()
-
-        for first, second in itertools.combinations(names, 2):
-            if first is None and second is None:
-                continue
-            a, b = regions[first], regions[second]
-            gap = space
-            if layer != "via1" and (not wide[first].is_empty() or not wide[second].is_empty()):
-                gap = wide_space
-            if not a.bbox().enlarged(gap, gap).overlaps(b.bbox()) and not a.bbox().enlarged(gap, gap).touches(b.bbox()):
-                continue
-            label = f"{layer}: nets {_owner_name(first)} and {_owner_name(second)}"
-            touching = a.interacting(b)
-            if not touching.is_empty():
-                box = (touching & b).bbox() if not (touching & b).is_empty() else touching.bbox()
-                errors.append(f"{label} touch (short) near ({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f})")
-                continue
-            close = a.separation_check(b, space)
-            if not close.is_empty():
-                errors.append(f"{label} are closer than {space_um} um at {_where(close, dbu)}")
-                continue
-            if gap != space:
-                wide_close = (wide[first].separation_check(b, gap) + a.separation_check(wide[second], gap))
-                if not wide_close.is_empty():
-                    errors.append(f"{label} are closer than {WIDE_SPACE} um to wide metal at {_where(wide_close, dbu)}")
-    return errors
-
-
-def connectivity_errors(layers, pins, dbu=0.001):
-    """Nets in more than one piece, shorted nets and unlanded pins, on met1, via1 and met2.
-
-    layers maps met1, met2 and via1 to all their shapes (DBoxes in um or a Region in
-    database units). pins maps a net name to its met1 pin boxes (DBox in um or Box).
-    """
-    missing = {"met1", "met2", "via1"} - set(layers)
-    if missing:
-        raise ValueError(f"layers missing: {', '.join(sorted(missing))}")
-    met1 = list(_region(layers["met1"], dbu).each())
-    met2 = list(_region(layers["met2"], dbu).each())
-    cuts = list(_region(layers["via1"], dbu).each())
-    parent = list(range(len(met1) + len(met2)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
-    errors = []
-    for cut in cuts:
-        box = cut.bbox()
-        below = [i for i, p in enumerate(met1) if p.bbox().overlaps(box) and p.touches(box)]
-        above = [len(met1) + i for i, p in enumerate(met2) if p.bbox().overlaps(box) and p.touches(box)]
-        if not below or not above:
-            errors.append(f"via1 at ({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) does not join met1 to met2")
-            continue
-        for other in below[1:] + above:
-            parent[find(other)] = find(below[0])
-
-    home = {}
-    for net in sorted(pins):
-        roots = set()
-        for pin in pins[net]:
-            if isinstance(pin, db.DBox):
-                pin = db.Box(int(round(pin.left / dbu)), int(round(pin.bottom / dbu)),
-                             int(round(pin.right / dbu)), int(round(pin.top / dbu)))
-            hits = [i for i, p in enumerate(met1) if p.touches(pin)]
-            if not hits:
-                errors.append(f"net {net}: pin at ({pin.center().x * dbu:.3f}, {pin.center().y * dbu:.3f}) has no met1")
-                continue
-            roots.update(find(i) for i in hits)
-        if len(roots) > 1:
-            errors.append(f"net {net} is in {len(roots)} pieces")
-        for root in roots:
-            if root in home and home[root] != net:
-                errors.append(f"nets {home[root]} and {net} are shorted")
-            home.setdefault(root, net)
-    return errors
+    shapes, length, vias = {}, {}, {}
+    for name in router.names:
+        routed = router.routed.get(name) or {"met1": [], "met2": [], "via1": []}
+        shapes[name] = {layer: [db.Box(*b).to_dtype(DBU) for b in boxes] for layer, boxes in routed.items()}
+        wires = [b for layer in ("met1", "met2") for b in routed[layer]]
+        length[name] = sum(max(b[2] - b[0], b[3] - b[1]) for b in wires) * DBU
+        vias[name] = len(routed["via1"])
+    return RouteResult(shapes, length, vias, list(router.order))
