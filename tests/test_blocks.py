@@ -1,3 +1,4 @@
+import dataclasses
 from collections import Counter
 from pathlib import Path
 
@@ -121,6 +122,21 @@ def test_unknown_block_is_refused():
 def test_same_source_gives_the_same_gds(bias_ref_gds, tmp_path):
     again = blocks.build("ref", tmp_path / "bias_ref.gds")
     assert again.read_bytes() == bias_ref_gds.read_bytes()
+
+
+def test_wide_supplies_route_on_the_reference(tmp_path):
+    floorplan = dataclasses.replace(blocks.BIAS_REF, widths={"VIN": 0.5, "VSS": 0.5})
+    gds = blocks.draw(floorplan, NETLIST, tmp_path / "bias_ref.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    met2 = db.Region(layout.top_cells()[0].begin_shapes_rec(layout.find_layer(*kit.layer("met2"))))
+    assert not met2.sized(-245).is_empty()
+
+
+def test_width_of_a_net_not_in_the_netlist_is_refused(tmp_path):
+    floorplan = dataclasses.replace(blocks.BIAS_REF, widths={"VDD": 0.5})
+    with pytest.raises(BlockError, match="widths of nets that the netlist lacks: VDD"):
+        blocks.draw(floorplan, NETLIST, tmp_path / "bias_ref.gds")
 
 
 def test_matched_groups_pass(bias_ref_gds):

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -105,6 +105,7 @@ class Floorplan:
     rows: tuple
     substrate: str
     gap: float = 1.0
+    widths: dict = field(default_factory=dict)
 
     def walk(self, items=None):
         for item in self.rows if items is None else items:
@@ -411,7 +412,11 @@ class _Builder:
         every = [p for row in rows for item in row for p in item]
         nets = self.nets(every)
 
-        widths = {}
+        widths = dict(self.floorplan.widths)
+        unknown = sorted(set(widths) - set(nets))
+        if unknown:
+            raise BlockError(f"floorplan {self.floorplan.cell} gives widths of nets that the netlist lacks: "
+                             f"{', '.join(unknown)}")
         plan = place_rows(rows, nets=nets, widths=widths, gap=self.floorplan.gap, align="center")
         placed = {p.name: p for p in plan.placements}
         insert(self.top, plan.placements)
