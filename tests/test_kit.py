@@ -201,3 +201,66 @@ def test_unset_pdk_root_fails(monkeypatch):
         kit.device_bins("nfet_01v8_lvt")
     with pytest.raises(KitError, match="PDK_ROOT is not set"):
         kit.model_library()
+
+
+# layer map
+
+def layer_file(root, entries):
+    path = root / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    path.parent.mkdir(parents=True)
+    if isinstance(entries, bytes):
+        path.write_bytes(entries)
+    else:
+        path.write_text("<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<layer-properties>\n"
+                        + "".join(f" <properties>\n  <name>{name} - {number}</name>\n </properties>\n"
+                                  for name, number in entries)
+                        + "</layer-properties>\n")
+    return path
+
+
+def test_layers_of_the_installed_kit():
+    assert kit.layer("met1") == (68, 20)
+    assert kit.layer("met1.pin") == (68, 16)
+    with pytest.raises(KitError, match="'met9' is not in the kit's layer map"):
+        kit.layer("met9")
+
+
+def test_layer_follows_pdk_root(tmp_path, monkeypatch):
+    first, second = tmp_path / "first", tmp_path / "second"
+    layer_file(first, [("met1.drawing", "68/20"), ("poly.drawing", "66/20")])
+    layer_file(second, [("met1.drawing", "70/21"), ("poly.drawing", "66/20")])
+    monkeypatch.delenv("PDK", raising=False)
+    for root, expected in ((first, (68, 20)), (second, (70, 21)), (first, (68, 20))):
+        monkeypatch.setenv("PDK_ROOT", str(root))
+        assert kit.layer("met1") == expected
+
+
+def test_changed_layer_file_is_read_again(tmp_path, monkeypatch):
+    path = layer_file(tmp_path, [("met1.drawing", "68/20")])
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("PDK", raising=False)
+    assert kit.layer("met1") == (68, 20)
+    path.write_text(path.read_text().replace("68/20", "68/120"))
+    assert kit.layer("met1") == (68, 120)
+
+
+@pytest.mark.parametrize("entries", [
+    [],
+    b"",
+    b"\x89PNG\r\n\x1a\n\xff\xfe garbled",
+    [("met1.drawing", "68-20")],
+])
+def test_garbled_or_empty_layer_file_fails(tmp_path, monkeypatch, entries):
+    layer_file(tmp_path, entries)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("PDK", raising=False)
+    with pytest.raises(KitError, match="sky130A.lyp: no layer found"):
+        kit.layer("met1")
+
+
+def test_missing_layer_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("PDK", raising=False)
+    with pytest.raises(KitError, match=r"sky130A\.lyp is missing"):
+        kit.layer("met1")

@@ -7,8 +7,10 @@ from pathlib import Path
 
 KIT_NAME = "sky130A"
 PREFIX = "sky130_fd_pr__"
+LIBRARY = "libs.tech/combined/sky130.lib.spice"
 FET_MODELS = "libs.tech/combined/continuous/models_fet.spice"
 BJT_MODELS = "libs.tech/combined/continuous/models_bjt.spice"
+LAYERS = "libs.tech/klayout/tech/sky130A.lyp"
 
 
 class KitError(RuntimeError):
@@ -40,23 +42,35 @@ def kit_file(relative: str, kit: str | None = None) -> Path:
 
 
 def model_library(kit: str | None = None) -> Path:
-    return kit_file("libs.tech/combined/sky130.lib.spice", kit)
+    return kit_file(LIBRARY, kit)
 
 
-@functools.cache
-def _layer_map(kit: str | None = None) -> dict[str, tuple[int, int]]:
-    text = kit_file("libs.tech/klayout/tech/sky130A.lyp", kit).read_text()
+def _stamp(path: Path) -> tuple[int, int]:
+    status = path.stat()
+    return status.st_mtime_ns, status.st_size
+
+
+@functools.lru_cache(maxsize=8)
+def _layers(path: Path, stamp: tuple[int, int]) -> dict[str, tuple[int, int]]:
     layers = {}
+    # bytes that are not text read as replacement characters, so a garbled file finds no layer
+    text = path.read_text(errors="replace")
     for name, layer, datatype in re.findall(r"<name>\s*([\w.]+)\s*-\s*(\d+)/(\d+)\s*</name>", text):
         layers.setdefault(name, (int(layer), int(datatype)))
     if not layers:
-        raise KitError("no layers found in the kit's KLayout layer properties")
+        raise KitError(f"{path}: no layer found, so it is not the kit's KLayout layer properties")
     return layers
+
+
+def layer_map(kit: str | None = None) -> dict[str, tuple[int, int]]:
+    """Every kit layer, as {'met1.drawing': (68, 20), ...}, read again whenever the file changes."""
+    path = kit_file(LAYERS, kit)
+    return _layers(path, _stamp(path))
 
 
 def layer(name: str, kit: str | None = None) -> tuple[int, int]:
     """GDS layer and datatype of a kit layer such as 'met1.drawing' or 'met1' (drawing)."""
-    layers = _layer_map(kit)
+    layers = layer_map(kit)
     # a few layers, such as urpm, have no purpose in the kit's layer map
     for key in (name,) if "." in name else (f"{name}.drawing", name):
         if key in layers:
@@ -176,11 +190,6 @@ def _fet_bins(path: Path, stamp: tuple[int, int]) -> dict[str, tuple[Bin, ...]]:
                 raise KitError(f"{path}: model card {model} has an empty bin")
             found.setdefault(subckt, []).append(Bin(model, *edges))
     return {name: tuple(bins) for name, bins in found.items()}
-
-
-def _stamp(path: Path) -> tuple[int, int]:
-    status = path.stat()
-    return status.st_mtime_ns, status.st_size
 
 
 def device_bins(device: str, kit: str | None = None) -> DeviceBins:
