@@ -2,7 +2,7 @@ import argparse
 import subprocess
 import sys
 
-from dhora import __version__
+from dhora import __version__, kit
 from dhora.kit import KitError
 
 SIGNOFF_CONFIG = {
@@ -11,6 +11,10 @@ SIGNOFF_CONFIG = {
     "ldo": "signoff/bias_ldo.toml",
     "bias_ldo": "signoff/bias_ldo.toml",
 }
+
+
+def _first_line(error: Exception) -> str:
+    return str(error).splitlines()[0] if str(error) else type(error).__name__
 
 
 def _pending(step: str) -> int:
@@ -28,7 +32,7 @@ def _lut_build(arguments: argparse.Namespace) -> int:
     except lut.LutError as error:
         if sys.stderr.isatty():
             print(file=sys.stderr)
-        print(f"dhora lut build: {error}", file=sys.stderr)
+        print(f"dhora lut build: {_first_line(error)}", file=sys.stderr)
         return 1
     if sys.stderr.isatty():
         print(file=sys.stderr)
@@ -113,8 +117,14 @@ def _verify(arguments: argparse.Namespace) -> int:
         return 127
 
 
+class _Parser(argparse.ArgumentParser):
+    # one line without the usage, as every other refusal of the command gives
+    def error(self, message: str):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
 def _parser() -> argparse.ArgumentParser:
-    parser = argparse.ArgumentParser(
+    parser = _Parser(
         prog="dhora",
         description="Sizing, layout and post-layout proof of the SKY130 bias regulator and ring mixer.")
     parser.add_argument("--version", action="version", version=f"dhora {__version__}")
@@ -178,10 +188,27 @@ def _join_temperatures(argv: list[str]) -> list[str]:
     return joined
 
 
+def _label(arguments: argparse.Namespace) -> str:
+    if arguments.command == "lut":
+        return f"lut {arguments.step}"
+    if arguments.command == "size":
+        return f"size {arguments.block}"
+    if arguments.command == "views":
+        return f"views {arguments.name}"
+    return arguments.command
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     arguments = _parser().parse_args(_join_temperatures(argv))
-    return arguments.handler(arguments)
+
+    # every command works on the kit, so a missing or wrong one stops it before any step
+    try:
+        kit.check()
+        return arguments.handler(arguments)
+    except KitError as error:
+        print(f"dhora {_label(arguments)}: {_first_line(error)}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -12,6 +12,9 @@ FET_MODELS = "libs.tech/combined/continuous/models_fet.spice"
 BJT_MODELS = "libs.tech/combined/continuous/models_bjt.spice"
 LAYERS = "libs.tech/klayout/tech/sky130A.lyp"
 
+# files that every command may read; the others are checked where they are read
+FILES = (LIBRARY, FET_MODELS, BJT_MODELS, LAYERS)
+
 
 class KitError(RuntimeError):
     pass
@@ -39,6 +42,13 @@ def kit_file(relative: str, kit: str | None = None) -> Path:
     if not path.is_file():
         raise KitError(f"kit file {path} is missing")
     return path
+
+
+def check(kit: str | None = None) -> Path:
+    """The kit folder, once PDK_ROOT, PDK and every file of FILES have been found."""
+    for relative in FILES:
+        kit_file(relative, kit)
+    return kit_dir(kit)
 
 
 def model_library(kit: str | None = None) -> Path:

@@ -39,6 +39,17 @@ def _tail(text: str) -> str:
     return "\n".join(text.splitlines()[-TAIL_LINES:])
 
 
+def _cause(log: str, match: re.Match) -> str:
+    """The log line of an error match, with the reason when ngspice gives it on a line of its own."""
+    lines = log[log.rfind("\n", 0, match.start()) + 1:].splitlines()
+    cause = lines[0].strip()
+    # "Error on line N or its substitute:" is followed by the indented card, then the reason
+    if cause.endswith(":"):
+        reason = next((line.strip() for line in lines[1:] if line.strip() and not line[0].isspace()), "")
+        cause = f"{cause} {reason}".strip()
+    return cause
+
+
 def parse_figures(text: str) -> dict[str, float]:
     """Figures printed as 'name = number', with ngspice's at=, from=, targ= pairs allowed after it."""
     figures: dict[str, float] = {}
@@ -116,15 +127,16 @@ def execute(deck: str | Path, folder: str | Path, on_line: Callable[[str], None]
 
     log = "".join(lines)
     log_path.write_text(log)
+    error = _ERROR.search(log)
+    cause = f": {_cause(log, error)}" if error else ""
     if timed_out:
         raise NgspiceError(f"ngspice ran past {TIMEOUT_SECONDS} s on {deck_path}\n{_tail(log)}")
     if returncode != 0:
-        raise NgspiceError(f"ngspice exited with {returncode} on {deck_path} "
+        raise NgspiceError(f"ngspice exited with {returncode} on {deck_path}{cause} "
                            f"(log {log_path})\n{_tail(log)}")
-    error = _ERROR.search(log)
     if error:
         line = log[:error.start()].count("\n") + 1
-        raise NgspiceError(f"ngspice printed an error at log line {line} on {deck_path} "
+        raise NgspiceError(f"ngspice printed an error at log line {line} on {deck_path}{cause} "
                            f"(log {log_path})\n{_tail(log)}")
     return log
 
