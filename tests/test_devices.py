@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from dhora import kit
+from dhora import kit, ngspice
 from dhora.layout import devices as dv
 from dhora.layout.drawing import VIA1_END
 
@@ -136,11 +136,35 @@ def test_size_at_the_limit_is_drawn(layout, model, w, l):
     assert dv.mos(layout, model, w, l, 1).params["l"] == l
 
 
-@pytest.mark.xfail(reason="kit.check_size takes the top bin's lmax as exclusive, so L 20.2 um is refused, "
-                          "while ngspice 45 simulates nfet_01v8_lvt at L 20.2 um and refuses 20.21 um",
-                   strict=True)
-def test_longest_modelled_length_is_drawn(layout):
-    dv.mos(layout, dv.NFET, 0.42, 20.2, 1)
+# the project's ngspice runs with ngbehavior=hsa, which refuses L = lmax of the top bin
+@pytest.mark.parametrize("length, modelled", [(20.195, True), (20.2, False)])
+def test_longest_length_follows_ngspice(layout, tmp_path, length, modelled):
+    deck = f"""\
+* one nfet_01v8_lvt at L {length} um
+.lib {kit.model_library()} tt
+xm1 d g 0 0 {dv.NFET} w=0.42 l={length}
+vd d 0 0.9
+vg g 0 0.9
+.control
+op
+let drain = -i(vd)
+print drain
+.endc
+.end
+"""
+    try:
+        figures = ngspice.run(deck, tmp_path)
+    except ngspice.NgspiceError as refusal:
+        assert not modelled, str(refusal)
+        assert "could not find a valid modelname" in (tmp_path / ngspice.LOG_NAME).read_text()
+        with pytest.raises(kit.KitError, match=f"L {length:g} um is in no model bin"):
+            dv.mos(layout, dv.NFET, 0.42, length, 1)
+    else:
+        assert modelled, f"ngspice simulated L {length} um"
+        assert figures["drain"] > 0
+        assert "valid modelname" not in (tmp_path / ngspice.LOG_NAME).read_text()
+        assert kit.check_size(dv.NFET, 0.42, length).model == "nlowvt_model.33"
+        assert dv.mos(layout, dv.NFET, 0.42, length, 1).params["l"] == length
 
 
 def test_bad_mos_arguments(layout):
