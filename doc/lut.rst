@@ -78,12 +78,57 @@ A table holds the following quantities at every point, as ngspice's BSIM4 model 
      - F
      - gate-to-source and gate-to-drain capacitances, stored as -dQg/dVs and -dQg/dVd
 
-Each quantity is an array with the axes (corner, temp, l, vsb, vds, vgs), stored as 32-bit floats. The file also holds the axes, the model card of every L (``card``), and a JSON record (``meta``) with the device, its finger width and polarity, the path of the model library, the ngspice version, the DHORA version and the sign convention.
+Each quantity is an array with the axes (corner, temp, l, vsb, vds, vgs), stored as 32-bit floats. The file also holds the axes, the model card of every L (``card``), and a JSON record (``meta``) with the device, its finger width and polarity, the path of the model library, the ngspice version and its behaviour setting (``ngbehavior``), the DHORA version and the sign convention. The table format is 2.
+
+Model bins
+----------
+
+Every ngspice run of DHORA, the table build included, starts in a folder whose ``.spiceinit`` sets ``ngbehavior=hsa``. The sign-off benches run with the same setting. In the bias_ldo sign-off run, signoff's own ``.spiceinit`` sets ``ngbehavior=hsa``, and every ngspice log of the run reports the compatibility mode ``hs a``. DHORA reads that note in every log, and a run without it fails. The setting is kept in the metadata of every table.
+
+Under hsa, ngspice takes the card whose bin holds lmin <= L < lmax and wmin <= W/nf < wmax, with no tolerance. This is the rule of ``kit.check_size``, which checks the width of one finger. Without hsa, ngspice 45 bins the total W, accepts a size up to 1 nm outside the outer edges, and takes the lower card at an inner edge. The two settings give the following cards for nfet_01v8_lvt at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W (um)
+     - L (um)
+     - Card with hsa
+     - Card without hsa
+   * - 0.42
+     - 20.195
+     - nlowvt_model.33
+     - nlowvt_model.33
+   * - 0.42
+     - 20.2 (lmax of the top bin)
+     - none, refused
+     - nlowvt_model.33
+   * - 0.42
+     - 0.1499
+     - none, refused
+     - nlowvt_model.40
+   * - 4
+     - 1
+     - nlowvt_model.20 (L 1 to 2 um)
+     - nlowvt_model.21 (L 0.5 to 1 um)
+   * - 5
+     - 1
+     - nlowvt_model.12 (W 5 to 7 um)
+     - nlowvt_model.21 (W 3 to 5 um)
+   * - 1.2 in 2 fingers
+     - 1
+     - nlowvt_model.36 (W 0.42 to 1 um)
+     - nlowvt_model.29 (W 1 to 3 um)
+   * - 0.6 in 2 fingers
+     - 1
+     - none, refused
+     - nlowvt_model.37
+
+The schematic and the extracted netlists of bias_ref hold one device per finger, so binning on the finger width never changes their cards. An inner bin edge does. Five device sizes of bias_ref lie on one (nfet_01v8_lvt at W 5 um, 4 um and 0.42 um with L 1 um, pfet_01v8_lvt at W 2 um with L 8 um and at W 1 um with L 20 um), and so do the table lengths 0.18, 0.25, 0.5, 1, 2, 4 and 8 um of nfet_01v8_lvt, 0.5, 1, 1.5, 2, 4 and 8 um of pfet_01v8_lvt and 0.6 um of nfet_03v3_nvt. At VGS = VDS = 0.9 V the lvt cards on either side of these edges agree within 0.03 % in id, gm, gds and cgg. The native device at W 3 um and L 0.6 um draws 12 % more current, with 11 % more gds, on the lower card (ntvnative_model.4) than on the upper one (ntvnative_model.3) that hsa takes. A table built or a bench run without hsa would move those points, and would simulate L = 20.2 um, which ``kit.check_size`` refuses (``test_longest_length_follows_ngspice``).
 
 Lookups
 -------
 
-``Lut.load("nfet_01v8_lvt")`` reads ``build/lut/nfet_01v8_lvt.npz``, or the path of any table. A missing, garbled or cut table, a missing key, a table of another format, a shape that does not match its axes, or a value that is not finite is refused.
+``Lut.load("nfet_01v8_lvt")`` reads ``build/lut/nfet_01v8_lvt.npz``, or the path of any table. A missing, garbled or cut table, a missing key, a table of another format or swept with another ``ngbehavior``, a shape that does not match its axes, or a value that is not finite is refused.
 
 ``lut.lookup(quantity, l, vgs, vds, vsb=0, corner="tt", temp=27)`` gives a stored quantity or one of the derived ones below at any point inside the grid, with arrays accepted in every argument. ``lut.lookup_gmid(quantity, gm_id, l, vds, vsb=0, corner="tt", temp=27)`` gives a quantity at an inversion level. It finds the VGS at which gm/ID takes the given value on the strong-inversion side of its peak, and then looks the quantity up at that VGS. ``vgs`` is a quantity of ``lookup_gmid`` as well.
 

@@ -45,6 +45,7 @@ def test_fixture_is_the_layout_finger(table):
     assert table.data["id"].shape == (1, 1, 3, 2, 7, 37)
     assert "make_lut_fixture.py" in table.meta["generator"]
     assert table.meta["ngspice"].startswith("ngspice-")
+    assert table.ngbehavior == "hsa"
 
 
 def test_lookup_on_grid_is_the_stored_point(table):
@@ -281,6 +282,23 @@ def test_load_table_of_another_format(tmp_path):
     arrays["meta"] = np.array(json.dumps(meta))
     with pytest.raises(LutError, match="format 99"):
         Lut.load(_save(tmp_path / "format.npz", arrays))
+
+
+@pytest.mark.parametrize("behaviour, message", [
+    (None, "its metadata has no ngbehavior"),
+    ("kia", "swept with ngbehavior=kia, where dhora runs ngspice with ngbehavior=hsa"),
+    ("", "swept with ngbehavior=, where"),
+])
+def test_load_table_of_another_ngspice_behaviour(tmp_path, behaviour, message):
+    arrays = _arrays()
+    meta = json.loads(str(arrays["meta"]))
+    if behaviour is None:
+        del meta["ngbehavior"]
+    else:
+        meta["ngbehavior"] = behaviour
+    arrays["meta"] = np.array(json.dumps(meta))
+    with pytest.raises(LutError, match=message):
+        Lut.load(_save(tmp_path / "behaviour.npz", arrays))
 
 
 def test_load_table_without_model_cards(tmp_path):

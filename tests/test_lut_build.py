@@ -107,6 +107,7 @@ def test_table_metadata(built):
     assert table.polarity == "p"
     assert table.meta["kit"] == str(kit.model_library())
     assert table.meta["ngspice"] == ngspice.version()
+    assert table.meta["ngbehavior"] == "hsa" and table.meta["format"] == 2
     assert list(table.vsb) == list(lut.VSB_THIN)
     native = Lut.load("nfet_03v3_nvt", out)
     assert native.vgs[0] == pytest.approx(-0.3) and native.vgs[-1] == pytest.approx(1.5)

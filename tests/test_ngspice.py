@@ -1,3 +1,6 @@
+import os
+import shutil
+
 import pytest
 
 from dhora import kit, ngspice
@@ -108,6 +111,26 @@ def test_missing_ngspice_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(NgspiceError, match="not on PATH"):
         ngspice.run(DIVIDER, tmp_path / "none")
+
+
+def test_run_without_the_spiceinit_raises(tmp_path, monkeypatch):
+    # a stand-in that drops the .spiceinit before the real ngspice starts, as a folder
+    # where ngspice did not read it would
+    real = shutil.which("ngspice")
+    stand_in = tmp_path / "bin" / "ngspice"
+    stand_in.parent.mkdir()
+    stand_in.write_text(f"#!/bin/sh\nrm -f .spiceinit\nexec {real} \"$@\"\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stand_in.parent}:{os.environ['PATH']}")
+    with pytest.raises(NgspiceError, match="ran without ngbehavior=hsa"):
+        ngspice.run(DIVIDER, tmp_path / "plain")
+    assert "Compatibility modes" not in (tmp_path / "plain" / "ngspice.log").read_text()
+
+
+def test_divider_runs_with_hsa(tmp_path):
+    ngspice.run(DIVIDER, tmp_path / "hsa")
+    assert "set ngbehavior=hsa" in (tmp_path / "hsa" / ".spiceinit").read_text().splitlines()
+    assert "Note: Compatibility modes selected: hs a" in (tmp_path / "hsa" / "ngspice.log").read_text()
 
 
 def test_missing_deck_file_raises(tmp_path):

@@ -17,7 +17,7 @@ import numpy as np
 from dhora import __version__, kit, ngspice
 from dhora.layout.devices import FINGER_WIDTH
 
-FORMAT = 1
+FORMAT = 2
 DEFAULT_OUT = Path("build/lut")
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd")
 UNITS = {"id": "A", "gm": "S", "gds": "S", "gmbs": "S", "vth": "V", "vdsat": "V",
@@ -342,6 +342,7 @@ def build(devices, corners, temps, lengths=None, out=DEFAULT_OUT, jobs: int = 1,
             meta = {
                 "format": FORMAT, "device": item.model, "polarity": "p" if item.sweep.polarity < 0 else "n",
                 "width_um": item.width, "units": UNITS, "kit": str(library), "ngspice": version,
+                "ngbehavior": ngspice.BEHAVIOR,
                 "dhora": __version__, "generator": "dhora lut build",
                 "convention": "voltages, currents and capacitances in the device's own polarity, "
                               "so a pfet's are positive like an nfet's; cgs and cgd are -dQg/dVs and -dQg/dVd",
@@ -391,6 +392,7 @@ class Lut:
         self.device = meta["device"]
         self.width = float(meta["width_um"])
         self.polarity = meta["polarity"]
+        self.ngbehavior = meta.get("ngbehavior")
         self.corners = tuple(str(c) for c in arrays["corner"])
         self.temps = arrays["temp"].astype(float)
         self.lengths = arrays["l"].astype(float)
@@ -422,9 +424,13 @@ class Lut:
             raise LutError(f"{path}: its metadata is not JSON") from None
         if meta.get("format") != FORMAT:
             raise LutError(f"{path} is of format {meta.get('format')}, this dhora reads {FORMAT}")
-        for key in ("device", "width_um", "polarity"):
+        for key in ("device", "width_um", "polarity", "ngbehavior"):
             if key not in meta:
                 raise LutError(f"{path}: its metadata has no {key}")
+        # the model card of a length on a bin edge follows the behaviour, so the cards would not match
+        if meta["ngbehavior"] != ngspice.BEHAVIOR:
+            raise LutError(f"{path} was swept with ngbehavior={meta['ngbehavior']}, where dhora "
+                           f"runs ngspice with ngbehavior={ngspice.BEHAVIOR}; build it again")
         shape = tuple(arrays[axis].size for axis in AXES)
         for quantity in QUANTITIES:
             if arrays[quantity].shape != shape:

@@ -13,11 +13,14 @@ TIMEOUT_SECONDS = 1800
 LOG_NAME = "ngspice.log"
 TAIL_LINES = 30
 
-# hsa makes ngspice bin the kit's models on the width of one finger, and noacct drops
-# the closing resource table, whose "Stack = 0 bytes." would read as a garbled figure
-SPICEINIT = """\
+# hsa makes ngspice bin the kit's models on the width of one finger and take each bin as
+# lmin <= L < lmax, as kit.check_size does, and noacct drops the closing resource table,
+# whose "Stack = 0 bytes." would read as a garbled figure
+BEHAVIOR = "hsa"
+BEHAVIOR_NOTE = "Compatibility modes selected: hs a"
+SPICEINIT = f"""\
 set num_threads=1
-set ngbehavior=hsa
+set ngbehavior={BEHAVIOR}
 set ng_nomodcheck
 set noacct
 """
@@ -138,6 +141,11 @@ def execute(deck: str | Path, folder: str | Path, on_line: Callable[[str], None]
         line = log[:error.start()].count("\n") + 1
         raise NgspiceError(f"ngspice printed an error at log line {line} on {deck_path}{cause} "
                            f"(log {log_path})\n{_tail(log)}")
+
+    # without the note ngspice has not read the .spiceinit, and would bin the models otherwise
+    if BEHAVIOR_NOTE not in log:
+        raise NgspiceError(f"ngspice did not print '{BEHAVIOR_NOTE}' on {deck_path}, so it ran without "
+                           f"ngbehavior={BEHAVIOR} (log {log_path})")
     return log
 
 
