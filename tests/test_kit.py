@@ -44,18 +44,19 @@ def test_lvt_widths_from_kit():
     assert len(nfet.bins) == len(nfet.lengths) * len(nfet.widths)
 
 
-@pytest.mark.parametrize("device, w, l", [
-    ("nfet_03v3_nvt", 1.0, 0.5),
-    ("nfet_03v3_nvt", 1.0, 0.905),
-    ("nfet_03v3_nvt", 0.42, 0.6),
-    ("nfet_01v8_lvt", 0.42, 1.0),
-    ("nfet_01v8_lvt", 5.0, 0.15),
-    ("nfet_01v8_lvt", 1009.995, 20.195),
-    ("pfet_01v8_lvt", 80.0, 0.35),
+# the cards are those that ngspice 45 shows for these sizes with ngbehavior=hsa
+@pytest.mark.parametrize("device, w, l, card", [
+    ("nfet_03v3_nvt", 1.0, 0.5, ("ntvnative_model.4", 0.5, 0.6, 1.0, 4.0)),
+    ("nfet_03v3_nvt", 1.0, 0.905, ("ntvnative_model.3", 0.6, 0.908, 1.0, 4.0)),
+    ("nfet_03v3_nvt", 0.42, 0.6, ("ntvnative_model.7", 0.6, 0.908, 0.42, 0.7)),
+    ("nfet_01v8_lvt", 0.42, 1.0, ("nlowvt_model.36", 1.0, 2.0, 0.42, 1.0)),
+    ("nfet_01v8_lvt", 5.0, 0.15, ("nlowvt_model.16", 0.15, 0.18, 5.0, 7.0)),
+    ("nfet_01v8_lvt", 1009.995, 20.195, ("nlowvt_model.1", 8.0, 20.2, 7.0, 1010.0)),
+    ("pfet_01v8_lvt", 80.0, 0.35, ("plowvt_model.7", 0.35, 0.5, 7.0, 1010.0)),
 ])
-def test_size_inside_bins(device, w, l):
+def test_size_inside_bins(device, w, l, card):
     found = kit.check_size(device, w, l)
-    assert found.holds(w, l)
+    assert (found.model, found.l_min, found.l_max, found.w_min, found.w_max) == card
 
 
 @pytest.mark.parametrize("device, w, l", [
@@ -83,7 +84,15 @@ def test_refusal_names_range():
 
 
 def test_finger_width_is_checked():
-    assert kit.check_size("nfet_01v8_lvt", 0.84, 1.0, fingers=2)
+    found = kit.check_size("nfet_01v8_lvt", 0.84, 1.0, fingers=2)
+    assert (found.model, found.l_min, found.l_max, found.w_min, found.w_max) == ("nlowvt_model.36", 1.0, 2.0, 0.42, 1.0)
+
+    # 0.84 um in all would take the same bin, so 1.2 um is split as well, which alone takes the next
+    split = kit.check_size("nfet_01v8_lvt", 1.2, 1.0, fingers=2)
+    whole = kit.check_size("nfet_01v8_lvt", 1.2, 1.0)
+    assert (split.model, split.w_min, split.w_max) == ("nlowvt_model.36", 0.42, 1.0)
+    assert (whole.model, whole.w_min, whole.w_max) == ("nlowvt_model.28", 1.0, 3.0)
+
     with pytest.raises(KitError, match="W 0.4 um"):
         kit.check_size("nfet_01v8_lvt", 0.8, 1.0, fingers=2)
 
