@@ -20,14 +20,14 @@ python3 -m pip install -e '.[test]' && make test
 
 | Command | Action |
 | --- | --- |
-| `make` | Builds the gm/ID tables (`build/lut/`), every netlist and layout from source (now `build/gds/bias_ref.gds`) and runs the layout check on it |
+| `make` | Builds the gm/ID tables (`build/lut/`) when they are missing or older than their sources, draws `build/gds/bias_ref.gds` from the committed schematic with `dhora layout ref`, and runs the layout check on it (`dhora check ref`) |
 | `make tables` | Builds the gm/ID tables alone, with `--jobs` set to the machine's core count (`JOBS=N` sets it) |
 | `make test` | Builds the gm/ID tables if they are missing or stale, then runs the test suite (`python3 -m pytest -q`), since the hand figures of `dhora size ldo` are tested on them |
 | `make signoff` | Runs `signoff run signoff/bias_ldo.toml` on what was built |
 | `make clean` | Removes the built layouts, tables and sign-off runs |
 | `dhora lut build --devices ... --corners ... --temps ...` | gm/ID tables from the kit's models, one ngspice process per corner, into `build/lut/DEVICE.npz`; `--lengths` (um) replaces the default L grid, `--out` sets the folder and `--jobs` the corners run side by side (doc/lut.rst) |
 | `python3 -m dhora.bench_lut --jobs 2` | Times the table build against one ngspice process per device, L and temperature, checks that both give the same tables and writes `doc/lut_benchmark.rst` (about 45 minutes on two cores; not part of CI) |
-| `dhora netlist ref` | Writes the schematic `cells/bias_ref.spice` from the sizes in `dhora.sizing.ref` |
+| `dhora netlist ref` | Writes the schematic `cells/bias_ref.spice` from the sizes in `dhora.sizing.ref`. The schematic is committed, and `make` does not write it |
 | `signoff sim signoff/vref_study.toml BENCH --schematic` | The VREF study's runs, at the specification's corners and two crossings; `-D schematic=study/bias_ref_attemptN.spice` runs an earlier attempt (doc/vref_study.rst) |
 | `dhora layout NAME` | Draws a block from its schematic netlist into `build/gds/` (`ref` reads `cells/bias_ref.spice` and gives `bias_ref.gds`); `--netlist FILE` draws from another netlist (doc/layout.rst) |
 | `dhora check NAME` | Centroid and guard ring check of the matched groups in a drawn block, with the groups that the block's floorplan declares (doc/layout_check.rst) |
@@ -36,7 +36,7 @@ python3 -m pip install -e '.[test]' && make test
 | `dhora size ldo` | Hand figures of the reference core from the gm/ID tables and the kit's model cards, as a table and as `build/sizing/bias_ldo_ref.rst`; the OTA and output stage are not sized yet, and `dhora size mixer` is not built yet |
 | `dhora views NAME` | Symbol, LEF, Verilog-A model and datasheet (not built yet) |
 
-A step that is not built yet prints one line on stderr and exits with 2. Its row is listed in `signoff/pending`.
+A step that is not built yet prints one line on stderr and exits with 2. Its row is listed in `signoff/pending`. Every command first checks `PDK_ROOT`, `PDK` and the kit's model and layer files. An unset `PDK_ROOT`, a kit other than sky130A, a missing kit file or an unknown block name stops it with one line on stderr and a non-zero exit.
 
 The same steps are Python calls. The tables are built with `Lut.build(devices, corners, temps)` and read with `Lut.load("nfet_01v8_lvt")` from `dhora.lut`, and looked up with `lookup()` at a bias point or `lookup_gmid()` at an inversion level. `export_mat()` writes one corner and temperature in the gm/ID starter kit's .mat layout, which pygmid opens.
 
