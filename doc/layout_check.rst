@@ -66,6 +66,6 @@ Exit codes
    * - 1
      - A finding failed (a line starting with ``FAIL``)
    * - 2
-     - The check could not run: a missing or unreadable GDS, an empty top cell, several top cells without ``--top``, a malformed tag, a missing or garbled groups list, or nothing to check
+     - The check could not run: a wrong kit or a missing or garbled kit file, a missing or unreadable GDS, an empty top cell, several top cells without ``--top``, a malformed tag, a missing or garbled groups list, or nothing to check
 
 The tests are in ``tests/test_checks.py``.

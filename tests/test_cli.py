@@ -273,7 +273,7 @@ def test_every_command_refuses_a_wrong_kit(tmp_path, monkeypatch, capsys, small_
         monkeypatch.setenv("PDK_ROOT", str(kit_without_fet_models))
     monkeypatch.setattr(cli.subprocess, "run", lambda command: pytest.fail("signoff was called"))
 
-    assert cli.main(argv) == 1
+    assert cli.main(argv) == (2 if label == "check" else 1)
     output = capsys.readouterr()
     assert output.out == ""
     line = one_line(output.err)
@@ -321,7 +321,7 @@ def test_check_with_a_garbled_layer_file(tmp_path, monkeypatch, capsys, small_gd
     (root / kit.KIT_NAME / kit.LAYERS).write_text("<layer-properties>\n</layer-properties>\n")
     monkeypatch.setenv("PDK_ROOT", str(root))
     monkeypatch.delenv("PDK", raising=False)
-    assert cli.main(["check", "ref", "--gds", str(small_gds)]) == 1
+    assert cli.main(["check", "ref", "--gds", str(small_gds)]) == 2
     output = capsys.readouterr()
     assert output.out == ""
     assert one_line(output.err).startswith("dhora check: ") and "sky130A.lyp: no layer found" in output.err

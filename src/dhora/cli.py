@@ -5,6 +5,9 @@ import sys
 from dhora import __version__, kit
 from dhora.kit import KitError
 
+# exit status of a command that the kit stops; the layout check gives 2 when it cannot run
+KIT_REFUSAL = {"check": 2}
+
 SIGNOFF_CONFIG = {
     "ref": "signoff/bias_ldo.toml",
     "bias_ref": "signoff/bias_ldo.toml",
@@ -208,7 +211,7 @@ def main(argv: list[str] | None = None) -> int:
         return arguments.handler(arguments)
     except KitError as error:
         print(f"dhora {_label(arguments)}: {_first_line(error)}", file=sys.stderr)
-        return 1
+        return KIT_REFUSAL.get(arguments.command, 1)
 
 
 if __name__ == "__main__":
