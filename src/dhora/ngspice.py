@@ -13,11 +13,14 @@ TIMEOUT_SECONDS = 1800
 LOG_NAME = "ngspice.log"
 TAIL_LINES = 30
 
-# hsa makes ngspice bin the kit's models on the width of one finger, and noacct drops
-# the closing resource table, whose "Stack = 0 bytes." would read as a garbled figure
-SPICEINIT = """\
+# hsa makes ngspice bin the kit's models on the width of one finger and take each bin as
+# lmin <= L < lmax, as kit.check_size does, and noacct drops the closing resource table,
+# whose "Stack = 0 bytes." would read as a garbled figure
+BEHAVIOR = "hsa"
+BEHAVIOR_NOTE = "Compatibility modes selected: hs a"
+SPICEINIT = f"""\
 set num_threads=1
-set ngbehavior=hsa
+set ngbehavior={BEHAVIOR}
 set ng_nomodcheck
 set noacct
 """
@@ -37,6 +40,17 @@ class NgspiceError(RuntimeError):
 
 def _tail(text: str) -> str:
     return "\n".join(text.splitlines()[-TAIL_LINES:])
+
+
+def _cause(log: str, match: re.Match) -> str:
+    """The log line of an error match, with the reason when ngspice gives it on a line of its own."""
+    lines = log[log.rfind("\n", 0, match.start()) + 1:].splitlines()
+    cause = lines[0].strip()
+    # "Error on line N or its substitute:" is followed by the indented card, then the reason
+    if cause.endswith(":"):
+        reason = next((line.strip() for line in lines[1:] if line.strip() and not line[0].isspace()), "")
+        cause = f"{cause} {reason}".strip()
+    return cause
 
 
 def parse_figures(text: str) -> dict[str, float]:
@@ -116,16 +130,22 @@ def execute(deck: str | Path, folder: str | Path, on_line: Callable[[str], None]
 
     log = "".join(lines)
     log_path.write_text(log)
+    error = _ERROR.search(log)
+    cause = f": {_cause(log, error)}" if error else ""
     if timed_out:
         raise NgspiceError(f"ngspice ran past {TIMEOUT_SECONDS} s on {deck_path}\n{_tail(log)}")
     if returncode != 0:
-        raise NgspiceError(f"ngspice exited with {returncode} on {deck_path} "
+        raise NgspiceError(f"ngspice exited with {returncode} on {deck_path}{cause} "
                            f"(log {log_path})\n{_tail(log)}")
-    error = _ERROR.search(log)
     if error:
         line = log[:error.start()].count("\n") + 1
-        raise NgspiceError(f"ngspice printed an error at log line {line} on {deck_path} "
+        raise NgspiceError(f"ngspice printed an error at log line {line} on {deck_path}{cause} "
                            f"(log {log_path})\n{_tail(log)}")
+
+    # without the note ngspice has not read the .spiceinit, and would bin the models otherwise
+    if BEHAVIOR_NOTE not in log:
+        raise NgspiceError(f"ngspice did not print '{BEHAVIOR_NOTE}' on {deck_path}, so it ran without "
+                           f"ngbehavior={BEHAVIOR} (log {log_path})")
     return log
 
 
