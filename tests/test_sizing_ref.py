@@ -108,18 +108,18 @@ MISS = ("the 5 series units of MN2 and 2 of MN4 are each looked up as one device
         "(test_series_units_are_weaker_than_one_long_device)")
 
 
-@pytest.mark.xfail(strict=True, reason=f"hand IC 25.4 nA against 19.1 nA simulated: {MISS}")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"hand IC 25.4 nA against 19.1 nA simulated: {MISS}")
 def test_composite_current(nominal, simulated):
     _close(nominal.ic, simulated[("tt", 27.0)]["ic"], 0.10)
 
 
-@pytest.mark.xfail(strict=True, reason=f"hand VX 83.8 mV against 104.8 mV simulated: {MISS}")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"hand VX 83.8 mV against 104.8 mV simulated: {MISS}")
 def test_composite_voltage(nominal, simulated):
     sim = simulated[("tt", 27.0)]
     assert abs(nominal.vx - (sim["vref"] - sim["t"])) < 5e-3, (nominal.vx, sim["vref"] - sim["t"])
 
 
-@pytest.mark.xfail(strict=True, reason=f"hand VREF 180.8 mV against 201.0 mV simulated, the miss of VX: {MISS}")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"hand VREF 180.8 mV against 201.0 mV simulated, the miss of VX: {MISS}")
 def test_reference_voltage(nominal, simulated):
     assert abs(nominal.vref - simulated[("tt", 27.0)]["vref"]) < 5e-3
 
@@ -144,7 +144,7 @@ def test_series_units_are_weaker_than_one_long_device(simulated):
 
 # temperature and process
 
-@pytest.mark.xfail(strict=True, reason="hand +38 uV/K against -19 uV/K simulated from 27 to 85 C: ngspice holds the "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="hand +38 uV/K against -19 uV/K simulated from 27 to 85 C: ngspice holds the "
                    "xhigh_po body at 257.8 kOhm at both temperatures, since the body's r= expression holds v(t1,t2) "
                    "and the resbody tc1 of -2.47e-3/K is then not applied, so simulated I0 falls to 724 nA where the "
                    "hand figure gives 825 nA; VX misses as in test_composite_voltage")
@@ -156,7 +156,7 @@ def test_temperature_slope(sizing, simulated):
     _close(hand_slope, sim_slope, 0.5)
 
 
-@pytest.mark.xfail(strict=True, reason="hand -2.39 mV against -1.11 mV simulated from tt to ss: the tap moves "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="hand -2.39 mV against -1.11 mV simulated from tt to ss: the tap moves "
                    "-0.69 mV against -0.78 mV, and VX moves -1.7 mV against -0.3 mV, the miss of test_composite_voltage")
 def test_process_shift(sizing, simulated):
     # ss with the high resistor corner against tt, sign and magnitude within 50 %
