@@ -197,8 +197,8 @@ class Obstacles:
     """The metal already drawn in the cell, with the met1 that each net owns before routing."""
 
     def __init__(self, layout, top_cell, nets):
-        layers = {name: layout.layer(*kit.layer(kit_name)) for name, kit_name in LAYERS.items()}
-        self.fixed = {name: db.Region(top_cell.begin_shapes_rec(layer)).merged() for name, layer in layers.items()}
+        self.layers = {name: layout.layer(*kit.layer(kit_name)) for name, kit_name in LAYERS.items()}
+        self.fixed = {name: db.Region(top_cell.begin_shapes_rec(layer)).merged() for name, layer in self.layers.items()}
         self.pin_metal = defaultdict(db.Region)
         self.index = {name: BoxIndex() for name in LAYERS}
 
@@ -672,7 +672,7 @@ def route(layout, top_cell, nets, keepouts, widths=None, *, margin=3, attempts=N
         raise RoutingError("routing result fails its own check: " + "; ".join(errors))
 
     if draw:
-        layers = {name: layout.layer(*kit.layer(kit_name)) for name, kit_name in LAYERS.items()}
+        layers = obstacles.layers
         for name in router.names:
             routed = router.routed.get(name)
             if not routed:
