@@ -28,7 +28,29 @@ def test_finger_counts():
     assert counts["MN3"] == ref.MN3_UNITS * ref.COMPOSITE_UNIT.fingers
     assert counts["MN4"] == ref.MN4_UNITS * ref.DIODE_UNIT.fingers
     assert counts["MP7"] == ref.MP7_UNITS
-    assert counts["MP5"] == ref.MIRROR["MP5"]
+    assert counts["MP5"] == ref.MIRROR["MP5"] * ref.MIRROR_UNIT.fingers
+
+
+def test_mirror_units_are_equal():
+    mirror = [words for name, words in _devices().items() if name[1:4] in ref.MIRROR]
+    assert len(mirror) == sum(ref.MIRROR.values()) * ref.MIRROR_UNIT.fingers
+    assert {tuple(words[2:]) for words in mirror} == {
+        ("a", "VIN", "VIN", ref.PFET, f"w={ref.MIRROR_UNIT.w:g}", f"l={ref.MIRROR_UNIT.l:g}")}
+
+
+def test_start_up_pull_up_runs_from_vin_to_s():
+    devices = _devices()
+    stack = [words for name, words in devices.items() if name.startswith("XMP6")]
+    assert len(stack) == ref.MP6_UNITS
+    assert all(words[2] == "V1" for words in stack)
+    drains = {words[1] for words in stack}
+    sources = {words[3] for words in stack}
+    assert drains - sources == {"s"}
+    assert sources - drains == {"VIN"}
+
+
+def test_vref_is_held_low_by_the_start_up_node():
+    assert _devices()["XMS2"][1:6] == ["VREF", "s", "VSS", "VSS", ref.NFET]
 
 
 def test_sink_is_one_device_of_fingers():

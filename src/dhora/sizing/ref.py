@@ -27,7 +27,7 @@ class Res:
 
 
 # core mirror: equal pfet units on gate a; the letters are the layout's
-MIRROR_UNIT = Mos(2.0, 8.0)
+MIRROR_UNIT = Mos(25.0, 8.0, 2)
 MIRROR = {"MP1": 2, "MP2": 2, "MP3": 4, "MP4": 2, "MP5": 10}
 
 # core sink and its degeneration
@@ -50,13 +50,15 @@ DIODE_UNIT = Mos(4.0, 1.25, 16)
 MN4_UNITS = 2
 
 # IX: pfet units in series from VIN to g on gate a
-IX_UNIT = Mos(1.0, 20.0)
-MP7_UNITS = 3
+IX_UNIT = Mos(8.4, 20.0)
+MP7_UNITS = 1
 
 # start-up
-MP6 = Mos(0.42, 20.0)
-MN6 = Mos(4.0, 1.0)
+MP6_UNIT = Mos(0.42, 20.0)
+MP6_UNITS = 2
+MN6 = Mos(1.0, 4.0)
 MS1 = Mos(0.42, 1.0)
+MS2 = Mos(0.42, 1.0)
 
 UNIT_LETTERS = "abcdefghijklmnopqrstuvwxyz"
 
@@ -113,9 +115,11 @@ def netlist_lines() -> list[str]:
     for n, (d, s) in enumerate(chain("g", "VIN", MP7_UNITS, "k")):
         lines += _mos(f"MP7{UNIT_LETTERS[n]}", d, "a", s, "VIN", PFET, IX_UNIT)
     lines += ["", "* start-up: MS1 pulls the mirror gate down until VEB(Q1) turns MN6 on"]
-    lines += _mos("MP6", "s", "V1", "VIN", "VIN", PFET, MP6)
+    for n, (d, s) in enumerate(chain("s", "VIN", MP6_UNITS, "u")):
+        lines += _mos(f"MP6{UNIT_LETTERS[n]}", d, "V1", s, "VIN", PFET, MP6_UNIT)
     lines += _mos("MN6", "s", "x", "VSS", "VSS", NFET, MN6)
     lines += _mos("MS1", "a", "s", "VSS", "VSS", NFET, MS1)
+    lines += _mos("MS2", "VREF", "s", "VSS", "VSS", NFET, MS2)
     lines.append(".ends")
     return lines
 
