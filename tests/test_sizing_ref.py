@@ -12,7 +12,7 @@ FIXTURE = Path(__file__).parent / "cases" / "lut_nfet_01v8_lvt_tt27.npz"
 NFET = "m.xref.x{}.msky130_fd_pr__nfet_01v8_lvt"
 
 PROBES = {
-    "i0": "2*@m.xref.xmp1a.msky130_fd_pr__pfet_01v8_lvt[id]",
+    "i0": f"{ref.MIRROR['MP1'] * ref.MIRROR_UNIT.fingers}*@m.xref.xmp1a_1.msky130_fd_pr__pfet_01v8_lvt[id]",
     "i_q2": "@q.xref.xq2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]",
     "ix": "@m.xref.xmp7a.msky130_fd_pr__pfet_01v8_lvt[id]",
     "ic": f"{ref.MN3_UNITS * ref.COMPOSITE_UNIT.fingers}*@{NFET.format('mn3a_1')}[id]",
@@ -108,7 +108,7 @@ MISS = ("the 5 series units of MN2 and 2 of MN4 are each looked up as one device
         "(test_series_units_are_weaker_than_one_long_device)")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"hand IC 25.4 nA against 19.1 nA simulated: {MISS}")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"hand IC 26.7 nA against 19.4 nA simulated: {MISS}")
 def test_composite_current(nominal, simulated):
     _close(nominal.ic, simulated[("tt", 27.0)]["ic"], 0.10)
 
@@ -119,7 +119,7 @@ def test_composite_voltage(nominal, simulated):
     assert abs(nominal.vx - (sim["vref"] - sim["t"])) < 5e-3, (nominal.vx, sim["vref"] - sim["t"])
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"hand VREF 180.8 mV against 201.0 mV simulated, the miss of VX: {MISS}")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"hand VREF 181.4 mV against 201.3 mV simulated, the miss of VX: {MISS}")
 def test_reference_voltage(nominal, simulated):
     assert abs(nominal.vref - simulated[("tt", 27.0)]["vref"]) < 5e-3
 
@@ -144,10 +144,10 @@ def test_series_units_are_weaker_than_one_long_device(simulated):
 
 # temperature and process
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="hand +38 uV/K against -19 uV/K simulated from 27 to 85 C: ngspice holds the "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="hand +38 uV/K against -18 uV/K simulated from 27 to 85 C: ngspice holds the "
                    "xhigh_po body at 257.8 kOhm at both temperatures, since the body's r= expression holds v(t1,t2) "
-                   "and the resbody tc1 of -2.47e-3/K is then not applied, so simulated I0 falls to 724 nA where the "
-                   "hand figure gives 825 nA; VX misses as in test_composite_voltage")
+                   "and the resbody tc1 of -2.47e-3/K is then not applied, so simulated I0 falls to 737 nA where the "
+                   "hand figure gives 839 nA; VX misses as in test_composite_voltage")
 def test_temperature_slope(sizing, simulated):
     # sign and magnitude within 50 %, on the change from 27 to 85 C
     hand_slope = (sizing.points[("tt", 85.0)].vref - sizing.points[("tt", 27.0)].vref) / 58
@@ -156,8 +156,8 @@ def test_temperature_slope(sizing, simulated):
     _close(hand_slope, sim_slope, 0.5)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="hand -2.39 mV against -1.11 mV simulated from tt to ss: the tap moves "
-                   "-0.69 mV against -0.78 mV, and VX moves -1.7 mV against -0.3 mV, the miss of test_composite_voltage")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="hand -2.36 mV against -1.06 mV simulated from tt to ss: the tap moves "
+                   "-0.66 mV against -0.74 mV, and VX moves -1.7 mV against -0.3 mV, the miss of test_composite_voltage")
 def test_process_shift(sizing, simulated):
     # ss with the high resistor corner against tt, sign and magnitude within 50 %
     hand_shift = sizing.points[("ss", 27.0)].vref - sizing.points[("tt", 27.0)].vref

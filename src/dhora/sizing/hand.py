@@ -299,7 +299,9 @@ def operating_point(tables: dict[str, Lut], corner: str = "tt", temp: float = 27
                   ref.RT_UNITS * _resistance(ref.RT, corner, temp),
                   ref.RD_UNITS * _resistance(ref.RD, corner, temp))
     transistor = pnp(corner)
-    mirror = _unit_width(pfet, ref.MIRROR_UNIT)
+    mirror = ref.MIRROR_UNIT.fingers * _unit_width(pfet, ref.MIRROR_UNIT)
+    seven = ref.IX_UNIT.fingers * _unit_width(pfet, ref.IX_UNIT)
+    seven_l = ref.MP7_UNITS * ref.IX_UNIT.l
     sink = ref.SINK.fingers * _unit_width(nfet, ref.SINK)
     composite = ref.COMPOSITE_UNIT.fingers * _unit_width(nfet, ref.COMPOSITE_UNIT)
     diode = ref.DIODE_UNIT.fingers * _unit_width(nfet, ref.DIODE_UNIT)
@@ -318,14 +320,10 @@ def operating_point(tables: dict[str, Lut], corner: str = "tt", temp: float = 27
     point.i0 = brentq(core, 0.02 / point.rb, 0.6 / point.rb, xtol=1e-13)
     core(point.i0)
 
-    # mirror outputs: IX by the ratio of W/L, since MP7's 60 um is beyond the table
-    seven = ref.MP7_UNITS * ref.IX_UNIT.l / ref.IX_UNIT.w
-    one = ref.MIRROR_UNIT.l / (ref.MIRROR["MP1"] * ref.MIRROR_UNIT.w)
-    point.ix = point.i0 * one / seven
-
-    # tap and composite pair, iterated on the tap current
-    point.ic, point.veb2 = 0.0, point.veb1
+    # tap and composite pair, iterated on the tap current; IX follows g through MP7's drain
+    point.ic, point.veb2, point.g = 0.0, point.veb1, 0.4
     for _ in range(30):
+        point.ix = _current(pfet, seven, seven_l, point.vsg, vin - point.g, 0.0, corner, temp)
         point.i_mp3 = _current(pfet, ref.MIRROR["MP3"] * mirror, ref.MIRROR_UNIT.l, point.vsg, vin - point.veb2,
                                0.0, corner, temp)
         point.ib3 = transistor.base(point.i0 * ref.MIRROR["MP4"] / ref.MIRROR["MP1"], temp, point.veb2)
@@ -381,8 +379,8 @@ def mismatch(tables: dict[str, Lut], point: Point) -> dict[str, float]:
     sigma3 = finger(area_n, unit) / math.sqrt(ref.MN3_UNITS * unit.fingers)
     sigma2 = finger(area_n, unit) / math.sqrt(unit.fingers * ref.MN2_UNITS)
     sigma4 = finger(area_n, ref.DIODE_UNIT) / math.sqrt(ref.DIODE_UNIT.fingers * ref.MN4_UNITS)
-    sigma7 = finger(area_p, ref.IX_UNIT) / math.sqrt(ref.MP7_UNITS)
-    sigma_mirror = finger(area_p, ref.MIRROR_UNIT)
+    sigma7 = finger(area_p, ref.IX_UNIT) / math.sqrt(ref.MP7_UNITS * ref.IX_UNIT.fingers)
+    sigma_mirror = finger(area_p, ref.MIRROR_UNIT) / math.sqrt(ref.MIRROR_UNIT.fingers)
     sigma1 = finger(area_n, ref.SINK) / math.sqrt(ref.SINK.fingers)
 
     # weak-inversion slope of the composite
@@ -409,9 +407,10 @@ def mismatch(tables: dict[str, Lut], point: Point) -> dict[str, float]:
     degenerated = point.rb + 1 / gm1
     core = math.hypot(sigma1 / (point.i0 * degenerated), rb_sigma * point.rb / degenerated)
 
-    # mirror outputs against MP1; MP7 is beyond the table's L, so it takes the pfet's weak-inversion peak
+    # mirror outputs against MP1
     mirror_gm_id = pfet.lookup("gm_id", ref.MIRROR_UNIT.l, point.vsg, point.vsg, 0.0, point.corner, point.temp)
-    seven_gm_id = _peak_gm_id(pfet, float(pfet.lengths[-1]), 0.5, 0.0, point.corner, point.temp)
+    seven_gm_id = pfet.lookup("gm_id", ref.MP7_UNITS * ref.IX_UNIT.l, point.vsg, VIN - point.g, 0.0,
+                              point.corner, point.temp)
     reference_side = mirror_gm_id * sigma_mirror / math.sqrt(ref.MIRROR["MP1"])
     ix = math.sqrt((seven_gm_id * sigma7) ** 2 + reference_side ** 2 + core ** 2)
     three = math.sqrt((mirror_gm_id * sigma_mirror / math.sqrt(ref.MIRROR["MP3"])) ** 2 + reference_side ** 2
@@ -460,8 +459,8 @@ def size_ref(folder: str | Path = DEFAULT_OUT, vin: float = VIN) -> Sizing:
     spread = {corner: points[(corner, 27.0)].vref for corner in CORNERS}
     corner_text = ", ".join(f"{c} {v * 1e3:.1f}" for c, v in spread.items())
     k = sigma["k"]
-    seven = ref.MP7_UNITS * ref.IX_UNIT.l / ref.IX_UNIT.w
-    one = ref.MIRROR_UNIT.l / (ref.MIRROR["MP1"] * ref.MIRROR_UNIT.w)
+    mirror = ref.MIRROR_UNIT
+    seven_l = ref.MP7_UNITS * ref.IX_UNIT.l
 
     figures = [
         Figure("RB", "rs (l - dl)/weff + 2 heads", f"xhigh_po 1p41, l {ref.RB.l:g} um, {kit_point}", p.rb / 1e3,
@@ -470,7 +469,8 @@ def size_ref(folder: str | Path = DEFAULT_OUT, vin: float = VIN) -> Sizing:
         Figure("R_D", f"{ref.RD_UNITS} units", f"xhigh_po 2p85, l {ref.RD.l:g} um, {kit_point}", p.rd / 1e3, "kOhm"),
         Figure("alpha", "R_D/(R_T + R_D)", kit_point, p.alpha, ""),
         Figure("Rp", "R_T R_D/(R_T + R_D)", kit_point, p.rp / 1e3, "kOhm"),
-        Figure("VSG(MP1)", "2 units x 2/4 table finger carry I0, diode", _table_point(
+        Figure("VSG(MP1)", f"{ref.MIRROR['MP1']} units of {mirror.fingers} x {mirror.w:g} um "
+               "carry I0, diode", _table_point(
             pfet, "tt", 27, ref.MIRROR_UNIT.l, p.vsg, p.vsg, 0), p.vsg * 1e3, "mV"),
         Figure("VEB(Q1)", "Gummel-Poon, IE = I0", kit_point, p.veb1 * 1e3, "mV"),
         Figure("VGS(MN1)", "I0/4 per finger x 4/5 per table finger", _table_point(
@@ -481,8 +481,8 @@ def size_ref(folder: str | Path = DEFAULT_OUT, vin: float = VIN) -> Sizing:
         Figure("IB(Q3)", "Gummel-Poon, IE = I0", kit_point, p.ib3 * 1e9, "nA"),
         Figure("I_Q2", "I(MP3) + IB(Q3) - (VEB2 - t)/R_T", "solved with VEB(Q2)", p.i_q2 * 1e9, "nA"),
         Figure("VEB(Q2)", "Gummel-Poon, IE = I_Q2", kit_point, p.veb2 * 1e3, "mV"),
-        Figure("IX", f"I0 S7/S1, S7/S1 = 1/{seven / one:g}", "W/L ratio, since MP7's 60 um is beyond the table",
-               p.ix * 1e9, "nA"),
+        Figure("IX", f"MP7, {ref.IX_UNIT.w:g} um at VSG(MP1)", _table_point(
+            pfet, "tt", 27, seven_l, p.vsg, VIN - p.g, 0), p.ix * 1e9, "nA"),
         Figure("VGS(MN4)", "IX in 16 fingers, 2 units as one device", _table_point(
             nfet, "tt", 27, diode_l, p.g - p.t, p.g - p.t, p.t), (p.g - p.t) * 1e3, "mV"),
         Figure("IC", "MN3 current at the balance with MN2", _table_point(
