@@ -90,7 +90,7 @@ run
 .endc
 .end
 """
-    with pytest.raises(NgspiceError, match="printed an error"):
+    with pytest.raises(NgspiceError, match=r"printed an error at log line \d+ on \S+: Error: measure +never"):
         ngspice.run(deck, tmp_path / "measure")
 
 
@@ -125,6 +125,46 @@ def test_run_without_the_spiceinit_raises(tmp_path, monkeypatch):
     with pytest.raises(NgspiceError, match="ran without ngbehavior=hsa"):
         ngspice.run(DIVIDER, tmp_path / "plain")
     assert "Compatibility modes" not in (tmp_path / "plain" / "ngspice.log").read_text()
+
+
+def _stand_in(folder, monkeypatch, log, status):
+    """An ngspice on PATH that prints log and exits with status, whatever deck it is given."""
+    (folder / "bin").mkdir(parents=True)
+    (folder / "printed.log").write_text(log)
+    script = folder / "bin" / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat '{folder / 'printed.log'}'\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:{os.environ['PATH']}")
+
+
+CLEAN_LOG = f"\nNote: {ngspice.BEHAVIOR_NOTE}\n\nCircuit: * stand-in\n\nvref = 2.000000e-01\n"
+
+
+def test_non_zero_exit_raises(tmp_path, monkeypatch):
+    _stand_in(tmp_path, monkeypatch, CLEAN_LOG, 3)
+    with pytest.raises(NgspiceError, match="ngspice exited with 3 on"):
+        ngspice.run(DIVIDER, tmp_path / "run")
+
+
+# each line matches exactly one alternative of the error pattern
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: x1 a 0 nothing_here",
+    "Fatal: Tox = -1e-09 is not positive.",
+    "tran simulation interrupted",
+    "no simulations run!",
+    "Undefined parameter [wmin]",
+    "Cannot compute substitute",
+    'doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-22: trouble with node "vref"',
+    "tran simulation(s) aborted",
+    " .meas tran never when v(b)=5 failed!",
+], ids=["error", "fatal", "interrupted", "no simulations", "undefined parameter", "cannot compute",
+        "timestep", "aborted", "failed"])
+def test_error_line_raises(tmp_path, monkeypatch, line):
+    _stand_in(tmp_path, monkeypatch, CLEAN_LOG.replace("\nvref", f"\n{line}\nvref"), 0)
+    with pytest.raises(NgspiceError) as raised:
+        ngspice.run(DIVIDER, tmp_path / "run")
+    assert "printed an error at log line 6 on" in str(raised.value)
+    assert f": {line.strip()} (log " in str(raised.value)
 
 
 def test_divider_runs_with_hsa(tmp_path):

@@ -28,8 +28,9 @@ set noacct
 _FIGURE = re.compile(r"^\s*([^\s=]+)\s*=\s*(.*?)\s*$")
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^({_NUMBER})((?:\s+\w+=\s*{_NUMBER})*)$")
+# blanks only, since \s would run the match back over empty lines and blame the wrong line
 _ERROR = re.compile(
-    r"^\s*(?:error|fatal)\b|simulation interrupted|no simulations run|undefined parameter"
+    r"^[ \t]*(?:error|fatal)\b|simulation interrupted|no simulations run|undefined parameter"
     r"|cannot compute|timestep too small|aborted|failed!",
     re.IGNORECASE | re.MULTILINE)
 

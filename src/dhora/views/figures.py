@@ -1,19 +1,66 @@
 import csv
 import json
+import math
 import re
-from datetime import date
+import tomllib
+from collections import namedtuple
+from datetime import datetime
 from pathlib import Path
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-WHERE = re.compile(r"^(?P<corner>[a-z]+)(?P<conditions>(?: [a-z_]+=[-0-9.e+]+)*)$")
+WHERE = re.compile(r"^(?P<corner>\w+)(?P<conditions>(?: [a-z_]+=[-0-9.e+]+)*)$")
+HASH = re.compile(r"[0-9a-f]{64}")
+UNITS = {"V": ("V", 1.0), "mV": ("V", 1e-3), "uV": ("V", 1e-6),
+         "A": ("A", 1.0), "mA": ("A", 1e-3), "uA": ("A", 1e-6), "nA": ("A", 1e-9)}
+
+Point = namedtuple("Point", "corner conditions value unit netlist line")
 
 
 class FiguresError(RuntimeError):
     pass
 
 
-def read_values(path):
-    """Rows of signoff's spec/values.csv as {row: [(corner, {condition: value}, value, netlist)]}."""
+def _finite(text):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        return None
+    return value if math.isfinite(value) else None
+
+
+def read_corners(path):
+    """The supply of each corner of a signoff configuration and the files it includes, and its name."""
+    path = Path(path)
+    corners = {}
+
+    def visit(source, parents):
+        if source.resolve() in parents:
+            raise FiguresError(f"{source} includes itself")
+        try:
+            config = tomllib.loads(source.read_text())
+        except (OSError, ValueError) as error:
+            raise FiguresError(f"configuration {source} cannot be read: {error}") from None
+        included = config.get("include", [])
+        included = [included] if isinstance(included, str) else included
+        if not isinstance(included, list) or not all(isinstance(other, str) for other in included):
+            raise FiguresError(f"{source}: include is neither a file nor a list of files")
+        # signoff reads an include from the folder it runs in, so it is taken as given here too
+        for other in included:
+            visit(Path(other), parents | {source.resolve()})
+        for entry in config.get("corner", []):
+            name = entry.get("name") if isinstance(entry, dict) else None
+            if not isinstance(name, str):
+                raise FiguresError(f"{source}: a [[corner]] has no name")
+            corners.setdefault(name, entry.get("vdd"))
+        return config
+
+    config = visit(path, frozenset())
+    if not corners:
+        raise FiguresError(f"{path} names no corner")
+    return corners, config.get("name", path.stem)
+
+
+def read_values(path, corners):
+    """Rows of signoff's spec/values.csv as {row: [Point]}, each at a corner that corners holds."""
     path = Path(path)
     if not path.is_file():
         raise FiguresError(f"{path} does not exist; run signoff first")
@@ -23,45 +70,122 @@ def read_values(path):
         if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
             raise FiguresError(f"{path}: unexpected columns {reader.fieldnames}")
         for number, record in enumerate(reader, start=2):
-            match = WHERE.match(record["where"] or "")
+            if None in record or None in record.values():
+                raise FiguresError(f"{path}:{number}: the line does not hold five columns")
+            match = WHERE.match(record["where"])
             if not match:
                 raise FiguresError(f"{path}:{number}: cannot read the condition {record['where']!r}")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise FiguresError(f"{path}:{number}: value {record['value']!r} is not a number") from None
+            if match["corner"] not in corners:
+                raise FiguresError(f"{path}:{number}: corner {match['corner']} is not in the configuration "
+                                   f"({', '.join(corners)})")
+            value = _finite(record["value"])
+            if value is None:
+                raise FiguresError(f"{path}:{number}: value {record['value']!r} is not a finite number")
             conditions = {}
             for pair in match["conditions"].split():
                 key, text = pair.split("=")
-                conditions[key] = float(text)
-            rows.setdefault(record["row"], []).append((match["corner"], conditions, value, record["netlist"]))
+                if key in conditions:
+                    raise FiguresError(f"{path}:{number}: a condition is given twice in {record['where']!r}")
+                conditions[key] = _finite(text)
+                if conditions[key] is None:
+                    raise FiguresError(f"{path}:{number}: {pair} is not a finite number")
+            rows.setdefault(record["row"], []).append(
+                Point(match["corner"], conditions, value, record["unit"], record["netlist"], f"{path}:{number}"))
     if not rows:
         raise FiguresError(f"{path} holds no figures")
     return rows
 
 
-def pick(rows, row, corner, **conditions):
+def convert(rows, row, unit):
+    """Points of row with their values in unit, each from the unit that its own line gives."""
+    points = rows.get(row, [])
+    if not points:
+        raise FiguresError(f"row {row} has no values")
+    converted = []
+    for point in points:
+        given, wanted = UNITS.get(point.unit), UNITS[unit]
+        if given is None or given[0] != wanted[0]:
+            raise FiguresError(f"{point.line}: row {row} is given in {point.unit!r}, "
+                               f"which cannot be read as {unit}")
+        converted.append(point._replace(value=point.value * given[1] / wanted[1], unit=unit))
+    return converted
+
+
+def pick(points, row, corner, **conditions):
     """The one value of row at corner under conditions; a missing or repeated point is an error."""
-    found = [value for c, where, value, _ in rows.get(row, [])
-             if c == corner and all(abs(where.get(k, float("nan")) - v) < 1e-9 for k, v in conditions.items())]
+    found = [point.value for point in points
+             if point.corner == corner
+             and all(key in point.conditions and abs(point.conditions[key] - value) < 1e-9
+                     for key, value in conditions.items())]
     if len(found) != 1:
-        text = " ".join(f"{k}={v:g}" for k, v in conditions.items())
+        text = " ".join(f"{key}={value:g}" for key, value in conditions.items())
         raise FiguresError(f"row {row} has {len(found)} values at {corner} {text}, not one")
     return found[0]
 
 
-def span(rows, row):
-    values = [value for _, _, value, _ in rows.get(row, [])]
-    if not values:
-        raise FiguresError(f"row {row} has no values")
+def span(points):
+    values = [point.value for point in points]
     return min(values), max(values)
 
 
-def netlists(rows, names):
-    kinds = {netlist for name in names for _, _, _, netlist in rows.get(name, [])}
+def conditions(points, key):
+    values = set()
+    for point in points:
+        if key not in point.conditions:
+            raise FiguresError(f"{point.line}: the figure is given at no {key}")
+        values.add(point.conditions[key])
+    return sorted(values)
+
+
+def netlist_of(points, names):
+    kinds = {point.netlist for point in points}
     if len(kinds) != 1:
         raise FiguresError(f"rows {', '.join(names)} mix netlists: {sorted(kinds)}")
-    return kinds.pop()
+    kind = kinds.pop()
+    if kind not in ("layout", "schematic"):
+        raise FiguresError(f"rows {', '.join(names)} were run on netlist {kind!r}, neither layout nor schematic")
+    return kind
+
+
+def listing(values, unit):
+    words = [f"{value:g}" for value in values]
+    text = words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+    return f"{text} {unit}"
+
+
+def read_report(path, name, layout):
+    """Version, run date and layout hash of a signoff report.json."""
+    if not path.is_file():
+        raise FiguresError(f"{path} does not exist; run signoff first")
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise FiguresError(f"{path} cannot be read: {error}") from None
+    if not isinstance(report, dict):
+        raise FiguresError(f"{path} holds no report")
+    for section in ("version", "name", "inputs"):
+        if section not in report:
+            raise FiguresError(f"{path} has no {section!r}")
+    if report["name"] != name:
+        raise FiguresError(f"{path} is a run of {report['name']!r}, not of {name!r}")
+
+    # signoff 1.6c writes no date into report.json, so its runs stop here rather than take today's date
+    if "date" not in report:
+        raise FiguresError(f"{path} has no 'date', so the page cannot say when the run was made")
+    try:
+        run_date = datetime.fromisoformat(report["date"]).date()
+    except (TypeError, ValueError):
+        raise FiguresError(f"{path}: date {report['date']!r} is not an ISO date") from None
+
+    inputs = report["inputs"]
+    if not isinstance(inputs, dict):
+        raise FiguresError(f"{path}: inputs is a {type(inputs).__name__}, not a table of files and hashes")
+    digest = inputs.get(layout)
+    if digest is None:
+        raise FiguresError(f"{path} names no bias_ref layout among its inputs")
+    if not isinstance(digest, str) or not HASH.fullmatch(digest):
+        raise FiguresError(f"{path}: the hash of {layout} is {digest!r}, not a SHA-256 digest")
+    return str(report["version"]), run_date, digest
 
 
 def _table(header, body):
@@ -72,46 +196,48 @@ def _table(header, body):
     return lines
 
 
-REF_COLUMNS = (("ref_vref", "VREF (mV)", 1e3, "{:.1f}"), ("ref_v1", "V1 (V)", 1, "{:.3f}"),
-               ("ref_veb_q2", "VEB(Q2) (mV)", 1e3, "{:.1f}"), ("ref_ibias", "IBIAS (uA)", 1, "{:.2f}"))
-REF_TEMPS = (-40.0, 27.0, 85.0)
+REF_COLUMNS = (("ref_vref", "VREF", "mV", "{:.1f}"), ("ref_v1", "V1", "V", "{:.3f}"),
+               ("ref_veb_q2", "VEB(Q2)", "mV", "{:.1f}"), ("ref_ibias", "IBIAS", "uA", "{:.2f}"))
 
 
-def bias_ref(folder="build/signoff/bias_ldo", command="signoff run signoff/bias_ldo.toml"):
+def bias_ref(folder="build/signoff/bias_ldo", config="signoff/bias_ldo.toml"):
     folder = Path(folder)
-    report_path = folder / "report.json"
-    if not report_path.is_file():
-        raise FiguresError(f"{report_path} does not exist; run signoff first")
-    try:
-        report = json.loads(report_path.read_text())
-        version, inputs = report["version"], report["inputs"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise FiguresError(f"{report_path} cannot be read: {error}") from None
-    layout = inputs.get("build/gds/bias_ref.gds")
-    if not layout:
-        raise FiguresError(f"{report_path} names no bias_ref layout among its inputs")
-    rows = read_values(folder / "spec" / "values.csv")
-    names = [name for name, *_ in REF_COLUMNS]
-    netlist = netlists(rows, names)
+    corners, name = read_corners(config)
+    given = set(corners.values())
+    supply = _finite(next(iter(given))) if len(given) == 1 else None
+    if supply is None:
+        shown = ", ".join(sorted(map(str, given)))
+        raise FiguresError(f"{config}: the corners do not share one supply (vdd {shown})")
+    version, run_date, layout = read_report(folder / "report.json", name, "build/gds/bias_ref.gds")
+    rows = read_values(folder / "spec" / "values.csv", corners)
 
+    columns = {row: convert(rows, row, unit) for row, _, unit, _ in REF_COLUMNS}
+    every = [point for points in columns.values() for point in points]
+    netlist = netlist_of(every, list(columns))
+    temperatures, supplies = conditions(every, "temp"), conditions(every, "vdd")
     source = (f"the netlist extracted from the layout with SHA-256 ``{layout[:16]}``" if netlist == "layout"
               else "the schematic")
+
     lines = [f".. generated by dhora figures ref from {folder}; edits are lost on the next run", "",
              "Reference core figures", "======================", "",
-             f"Each figure was printed by ``{command}`` (signoff {version}) on {source}, "
-             f"run on {date.today().isoformat()}. The supply is 1.8 V and IBIAS flows into 0.6 V.", ""]
-    header = ["Corner", "Temperature (C)"] + [title for _, title, _, _ in REF_COLUMNS]
+             f"Each figure was printed by ``signoff run {config}`` (signoff {version}) on {source}, "
+             f"run on {run_date.isoformat()}. The supply is {supply:g} V and IBIAS flows into 0.6 V.", ""]
+    header = ["Corner", "Temperature (C)"] + [f"{title} ({unit})" for _, title, unit, _ in REF_COLUMNS]
     body = []
-    for corner in CORNERS:
-        for temp in REF_TEMPS:
-            cells = [fmt.format(pick(rows, name, corner, temp=temp, vdd=1.8) * scale) for name, _, scale, fmt in REF_COLUMNS]
-            body.append([corner, f"{temp:g}"] + cells)
+    for corner in corners:
+        for temperature in temperatures:
+            cells = [form.format(pick(columns[row], row, corner, temp=temperature, vdd=supply))
+                     for row, _, _, form in REF_COLUMNS]
+            body.append([corner, f"{temperature:g}"] + cells)
     lines += _table(header, body)
-    lines += ["", "Over every corner, temperature and supply of 1.7, 1.8 and 1.9 V:", ""]
+
+    supply_words = "a supply" if len(supplies) == 1 else "supplies"
+    over = f"at {listing(temperatures, 'C')} and {supply_words} of {listing(supplies, 'V')}"
+    lines += ["", f"Over every corner, {over}:", ""]
     body = []
-    for name, title, scale, fmt in REF_COLUMNS:
-        low, high = span(rows, name)
-        body.append([title, fmt.format(low * scale), fmt.format(high * scale)])
+    for row, title, unit, form in REF_COLUMNS:
+        low, high = span(columns[row])
+        body.append([f"{title} ({unit})", form.format(low), form.format(high)])
     lines += _table(["Figure", "Least", "Greatest"], body)
     return "\n".join(lines) + "\n"
 
