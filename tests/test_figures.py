@@ -1,6 +1,9 @@
 import csv
+import datetime
 import json
+import re
 import shutil
+import time
 from pathlib import Path
 
 import pytest
@@ -13,8 +16,10 @@ RUN = ROOT / "tests" / "cases" / "bias_ldo_run"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 BASES = {"ref_vref": (0.2, "V"), "ref_v1": (1.36, "V"), "ref_veb_q2": (0.68, "V"), "ref_ibias": (4.7, "uA")}
-REPORT = {"version": "1.6c", "name": "bias_ldo", "date": "2026-12-23T09:54:00",
-          "inputs": {"build/gds/bias_ref.gds": "ab" * 32}}
+REPORT = {"version": "1.6c", "name": "bias_ldo", "inputs": {"build/gds/bias_ref.gds": "ab" * 32}}
+LAYOUT = "6edc74220513e9dbce1052a3a556a743ce9f89b9d227148e05e9f2304cf3519d"
+SCHEMATIC = "9d73cbff6b1cacb5c9183fc38c1b7abc094800a42cf5faf1f2dae24f66fe9789"
+MONTHS = ("jan", "feb", "mar", "apr", "may", "jun", "jul", "aug", "sep", "oct", "nov", "dec")
 
 
 @pytest.fixture(autouse=True)
@@ -67,27 +72,74 @@ def test_page_has_every_corner_and_the_run(tmp_path):
 
 def test_page_of_the_sample_run(tmp_path):
     folder = shutil.copytree(RUN, tmp_path / "run")
-    report = json.loads((folder / "report.json").read_text())
-    (folder / "report.json").write_text(json.dumps(report | {"date": "2026-12-23T09:54:00"}))
     with (folder / "spec" / "values.csv").open("a", newline="") as handle:
         csv.writer(handle).writerows([["ref_v1_line", "tt temp=27", "3.2", "mV/V", "layout"],
                                       ["ref_vref_peak", "ss temp=85", "0.21", "V", "schematic"]])
     text = figures.bias_ref(folder)
-    assert "6edc74220513e9db" in text and "run on 2026-12-23." in text
+    assert "(signoff 1.6c, configuration bias_ldo) on the netlist extracted from the layout." in text
+    assert f"the layout with SHA-256 ``{LAYOUT}`` and the schematic with SHA-256 ``{SCHEMATIC}``." in text
     assert "Over every corner, at -40, 27 and 85 C and supplies of 1.7, 1.8 and 1.9 V:" in text
     assert "   * - tt\n     - -40\n     - 200.2\n     - 1.620\n     - 815.8\n     - 5.71\n" in text
     assert "   * - IBIAS (uA)\n     - 2.93\n     - 7.07\n" in text
 
 
-def test_sample_run_without_a_date_fails(tmp_path):
-    shutil.copytree(RUN, tmp_path / "run")
-    with pytest.raises(figures.FiguresError, match="has no 'date'"):
-        figures.bias_ref(tmp_path / "run")
+# dates
+
+def _stop_clock(monkeypatch, day):
+    """Make the clocks of time and datetime read noon of day."""
+    moment = datetime.datetime.combine(day, datetime.time(12))
+
+    class Day(datetime.date):
+        @classmethod
+        def today(cls):
+            return day
+
+    class Moment(datetime.datetime):
+        @classmethod
+        def now(cls, tz=None):
+            return moment
+
+        @classmethod
+        def today(cls):
+            return moment
+
+    monkeypatch.setattr(time, "time", moment.timestamp)
+    monkeypatch.setattr(datetime, "date", Day)
+    monkeypatch.setattr(datetime, "datetime", Moment)
 
 
-def test_page_dates_the_run_not_the_day(tmp_path):
-    text = figures.bias_ref(_run(tmp_path, report=REPORT | {"date": "2025-03-14T10:00:00"}))
-    assert "run on 2025-03-14." in text
+def _dates_in(text):
+    """Whatever in text reads as a date, with the hashes taken out since their digits can look like one."""
+    text = re.sub(r"[0-9a-f]{64}", "", text)
+    numeric = r"\b(?:\d{4}[-/.]\d{1,2}[-/.]\d{1,2}|\d{1,2}[-/.]\d{1,2}[-/.]\d{2,4}|(?:19|20)\d\d)\b"
+    named = rf"\b(?:{'|'.join(MONTHS)})[a-z]*\.? \d|\b\d{{1,2}}(?:st|nd|rd|th)? (?:{'|'.join(MONTHS)})"
+    return re.findall(numeric, text) + re.findall(named, text, re.IGNORECASE)
+
+
+def test_page_of_the_sample_run_holds_no_date(tmp_path):
+    today = datetime.date.today()
+    text = figures.bias_ref(shutil.copytree(RUN, tmp_path / "run"))
+    assert _dates_in(text) == []
+    for form in ("%Y-%m-%d", "%d.%m.%Y", "%m/%d/%Y", "%Y%m%d", "%d %B %Y", "%B %d"):
+        assert today.strftime(form) not in text
+    assert "run on" not in text and "signoff 1.6c" in text and f"``{LAYOUT}``" in text
+
+
+def test_page_is_the_same_on_any_day(tmp_path, monkeypatch):
+    folder = shutil.copytree(RUN, tmp_path / "run")
+    pages = []
+    for day in (datetime.date(2024, 2, 29), datetime.date(2031, 11, 5)):
+        _stop_clock(monkeypatch, day)
+        assert datetime.date.today() == day and datetime.date.fromtimestamp(time.time()) == day
+        pages.append(figures.write("ref", folder, tmp_path / f"{day}.rst").read_text())
+        assert str(day) not in pages[-1] and str(day.year) not in pages[-1]
+    assert pages[0] == pages[1]
+
+
+def test_report_without_a_schematic_names_the_layout_alone(tmp_path):
+    text = figures.bias_ref(_run(tmp_path))
+    assert f"The run read the layout with SHA-256 ``{'ab' * 32}``. The supply" in text
+    assert "schematic" not in text
 
 
 @pytest.mark.parametrize("row, unit, factor", [
@@ -225,23 +277,18 @@ def test_missing_run_fails(tmp_path):
         figures.bias_ref(tmp_path)
 
 
-@pytest.mark.parametrize("section", ["version", "name", "date", "inputs"])
+@pytest.mark.parametrize("section", ["version", "name", "inputs"])
 def test_report_without_a_section_fails(tmp_path, section):
     report = {key: value for key, value in REPORT.items() if key != section}
     with pytest.raises(figures.FiguresError, match=f"has no '{section}'"):
         figures.bias_ref(_run(tmp_path, report=report))
 
 
-@pytest.mark.parametrize("date", ["23.12.2026", "2026-13-01", "", 20261223, None])
-def test_garbled_date_fails(tmp_path, date):
-    with pytest.raises(figures.FiguresError, match="is not an ISO date"):
-        figures.bias_ref(_run(tmp_path, report=REPORT | {"date": date}))
-
-
 @pytest.mark.parametrize("inputs, cause", [
     (["build/gds/bias_ref.gds"], "inputs is a list, not a table"),
     ({"build/gds/bias_ref.gds": 42}, "not a SHA-256 digest"),
     ({"build/gds/bias_ref.gds": "ab" * 31 + "a"}, "not a SHA-256 digest"),
+    ({"build/gds/bias_ref.gds": "ab" * 32, "cells/bias_ref.spice": "AB" * 32}, "bias_ref.spice is 'ABAB"),
 ])
 def test_malformed_inputs_fail(tmp_path, inputs, cause):
     with pytest.raises(figures.FiguresError, match=cause):
