@@ -3,7 +3,7 @@ Design review
 
 The plan for the bias regulator and the ring mixer (*DHORA architecture*) was reviewed before any design work. Each finding is a case worked through the plan that fails, backed by hand calculation or a short single-device ngspice run on the kit's combined library. The plan was changed for every finding, and the change is covered by a test or a bench run in the part that builds it. No limit of the specification was eased.
 
-The first review is recorded in *Design review of the architecture*. The second review was made on the plan after that round was fixed, and looked at how the regulator and the mixer are proved together.
+The first review is recorded in *Design review of the architecture*. The second review was made on the plan after that round was fixed, and looked at how the regulator and the mixer are proved together. The probes of the second round (DR13 to DR23) follow it.
 
 Review of the architecture
 --------------------------
@@ -105,3 +105,73 @@ Second review
      - LO-to-IF isolation measured on perfectly matched switches passes whatever the design.
      - The conversion bench runs the switches with fixed-seed mismatch and prints the least isolation.
      - Not built yet. The conversion bench comes with the mixer (later part).
+
+Probes of the reference and the output stage
+--------------------------------------------
+
+After the reference core was drawn, the plan was probed by simulation on the schematic, with kit devices and an ideal error amplifier in the output-stage deck only (*Design review of the architecture*, second round). DR13 to DR19 are its findings, and DR20 to DR23 come from a reading of the changed plan with a short loop deck. The status of each is as of the signoff run of 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - With the pass gate held 0.22 to 0.34 V below VIN, an 80/0.35 um pass device leaks 250 to 430 uA at fs, 85 C, 1.9 V and no load, against 9 uA of divider and bleed, so VOUT rises to 1.24 to 1.8 V.
+     - high
+     - The gate drive pulls the pass gate up to VIN, and the pass L is chosen so that its leakage with the gate at its highest reachable voltage stays under half the least no-load sink.
+     - Not built yet. The locked row vout at fs, 85 C, 1.9 V and no load, and the output-stage study (pending).
+   * - DR14
+     - A Miller capacitor from VOUT into the amplifier is a second feedback path, so a probe at the divider node reads 89 to 98 deg where a probe at VOUT reads 28 to 48 deg.
+     - high
+     - VOUT carries only the pass drain, COUT and the load, and SENSE carries every path back into the loop. loop.sp puts the probe between VOUT and SENSE, and the phase margin is compared once with the step's ringing.
+     - Not built yet. The loop bench and row phase_margin (pending).
+   * - DR15
+     - The undershoot is set by the amplifier's output node (0.1 to 0.4 pF moves it from 19 to 70 mV), not by the pass gate or COUT, and the estimate of DR7 does not show it.
+     - high
+     - The droop estimate is dV = Cp dG/(Cm + gm T/2), compared with the step bench at one point, with load-adaptive bias as the lever toward 30 mV.
+     - Not built yet. The step bench and row undershoot (pending).
+   * - DR16
+     - The paper's composite pair gives sigma(VREF) of 2.79 mV in 30 samples, 8 times the 0.35 mV share.
+     - high
+     - A self-cascode of equal lvt units in weak inversion on a tap of VEB(Q2), with a 30-sample sigma recorded for every attempt.
+     - *VREF study* and row ref_vref (197.6 to 203.1 mV on the extracted netlist). With the weak-inversion mirror of DR17, ``signoff sim signoff/vref_study.toml ref --schematic --samples 300 --corner tt --at vdd=1.8 --at temp=27`` gave 0.32 mV (0.22 mV in 30 samples). The regulator's row vout_sigma is pending.
+   * - DR17
+     - At -40 C and VIN 1.7 V the mirror unit MP4 has VSD 0.097 V against a Vdsat of 0.21 to 0.27 V, so Q3 carries 53 to 62 % of Q2's current and V1 moves 11 mV between 1.7 and 1.9 V.
+     - medium
+     - Mirror units in weak inversion (2 fingers of 25/8 um in place of 2/8 um, same ratios), so every branch keeps VSD above Vdsat at -40 C and 1.7 V, and a row on V1's line change at -40 C.
+     - Row ref_v1_line, at most 3 mV (2.09 to 2.68 mV on the extracted netlist), and the headroom table of *bias_ref* from the bench ref_devices (VSD 76 to 83 mV against a Vdsat of 52 to 68 mV).
+   * - DR18
+     - While the core is off, VREF floats. On a 1 ms ramp at ss, low resistors, -40 C it reached 1.21 V, and 0.25 to 0.34 V on 10 us ramps. No row looked at a peak.
+     - medium
+     - MS2 holds VREF at VSS while the start-up node s is high, the start-up benches load VREF with 5 pF (half the pair's Cgs), and rows hold the VREF peak from the start of the ramp to 0.22 V. The locked row startup_peak holds VOUT at most 1.10 V.
+     - Rows ref_startup_peak and ref_startup_slow_peak (at most 202.4 mV on the extracted netlist), and the crossings of *bias_ref*. Without the 5 pF VREF still peaks at 283 to 289 mV after s has fallen (*bias_ref*, Start-up). startup_peak is pending.
+   * - DR19
+     - The OTA pair's gate capacitance of a few pF on the 40 kOhm divider node makes a pole below 1 MHz, under the no-load crossover.
+     - high
+     - A feed-forward capacitor across R1, sized with the pair's input capacitance, and the feedback-node pole in the sizing report.
+     - Not built yet. The loop bench at the extremes (pending).
+   * - DR20
+     - At no load the pass device's gm puts the output pole near 0.5 MHz, and the loop deck read 11.5 to 13.4 deg at no load against 45 to 48 deg at 3 mA. Once the pair's input capacitance is on the feedback node, no feed-forward capacitor helps.
+     - high
+     - No load is the compensation's design point and 3 mA the second, each reported at sf -40 C and fs 85 C with the OTA's real input capacitance (or a stated stand-in).
+     - Not built yet. Row phase_margin at 0 and 3 mA (pending).
+   * - DR21
+     - The droop estimate applied the amplifier's gm to the whole VOUT error and left out the divider ratio 0.2. With it the estimate is 67 to 90 mV, and 75 uS at VOUT needs 375 uS at the input, about a 26 uA tail.
+     - high
+     - The estimate states gm at the OTA input and keeps the divider ratio, the OTA current is set from that gm, and iq is checked at ff and fs, 1.9 V.
+     - Not built yet. The step bench against the sizing report's estimate (pending).
+   * - DR22
+     - Only about 314/1.0 um meets the leakage rule, and its gate charge between 0.1 and 3 mA is 0.60 to 0.84 pC, so a 4 uA no-load sink needs 150 to 210 ns.
+     - high
+     - The study uses the L that the leakage rule picks, and the load-adaptive sink is sized from that gate.
+     - Not built yet. The output-stage study and rows undershoot and phase_margin (pending).
+   * - DR23
+     - startup_peak runs only 10 us ramps at the locked corners, where ss carries high resistors, so the case of DR18 is never run in CI.
+     - medium
+     - startup.sp prints the VOUT peak for a 1 ms ramp as well as the 10 us one, and the ss low-resistor crossing on the 1 ms ramp is run once outside CI and recorded.
+     - For the reference, the rows ref_startup_peak (10 us) and ref_startup_slow_peak (1 ms) run in CI, and the crossings at ss with low and ff with high resistors, -40 to 85 C, are recorded in *bias_ref*. The regulator's startup.sp is not built yet (pending).

@@ -91,9 +91,9 @@ bias_ref
    * - 2
      - The composite pair BABABABABAB (A = MN2 unit, B = MN3 unit) in its own p+ ring
    * - 3
-     - MN1, MN4, MN6 and MS1 in a p+ ring; the core mirror FFFFFCCEABBAECCFFFFF (A = MP1, B = MP2, C = MP3, E = MP4, F = MP5) in its own n+ ring; MP6 and the MP7 stack in a second n+ ring
+     - MN1, MN4, MN6, MS1 and MS2 in a p+ ring; the core mirror FFFFFCCEABBAECCFFFFF (A = MP1, B = MP2, C = MP3, E = MP4, F = MP5) in its own n+ ring; MP6 and MP7 in a second n+ ring
 
-The two n+ rings of row 3 sit with their keep-outs touching, so their n-wells merge. A gap of 1 um between them would leave two wells closer than the n-well spacing (1.27 um). The block is 433.1 x 166.4 um (72,059 um² in the signoff run of 2026-12-23).
+The two n+ rings of row 3 sit with their keep-outs touching, so their n-wells merge. A gap of 1 um between them would leave two wells closer than the n-well spacing (1.27 um). The mirror units are two fingers of 25 um rather than one wide finger, because a first layout with single 60 um fingers left the middle of each p+ diffusion more than 15 um from the ring's n+ tap and failed LU.3. The block is 488.0 x 186.6 um (91,071 um² in the signoff run of 2026-12-23).
 
 Layout rules
 ------------

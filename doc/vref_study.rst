@@ -118,7 +118,7 @@ Every attempt was run on its schematic by ``signoff sim signoff/vref_study.toml 
 After layout
 ------------
 
-``signoff run signoff/bias_ldo.toml`` on 2026-12-23 measured ref_vref on the netlist extracted from the layout at 197.24 to 202.76 mV over the five corners, -40 to 85 C and 1.7 to 1.9 V, with the least at fs, 85 C and 1.7 V. Every start-up row is met as well (*bias_ref*, Figures after layout).
+``signoff run signoff/bias_ldo.toml`` on 2026-12-23 measured ref_vref on the netlist extracted from the layout of attempt 4 at 197.24 to 202.76 mV over the five corners, -40 to 85 C and 1.7 to 1.9 V, with the least at fs, 85 C and 1.7 V. Every start-up row was met as well. The figures of the reference as it now stands are in *bias_ref*, Figures after layout.
 
 Hand figures
 ------------
@@ -151,7 +151,7 @@ The crossings widen the span by 0.7 mV, inside the limit, so no case was added t
 Start-up
 --------
 
-The core starts from a 0 V input on a 10 us and a 1 ms ramp at every corner, -40, 27 and 85 C, with 5 pF on VREF (rows ref_startup, ref_startup_slow and their settled and iq rows). The start-up node s is at most 1.24 mV 100 us after either ramp (rows ref_startup_off and ref_startup_slow_off), where MS1 (0.42/1 um) carries under 30 pA at 85 C (gm/ID tables, ff and sf). MP6 still conducts once the core runs, since its gate is V1 and V1 falls with temperature.
+The core starts from a 0 V input on a 10 us and a 1 ms ramp at every corner, -40, 27 and 85 C, with 5 pF on VREF (rows ref_startup, ref_startup_slow and their settled, iq, off and peak rows). The start-up branch was changed after this study, together with the mirror units (*bias_ref*, Start-up).
 
 Mismatch
 --------
@@ -169,3 +169,5 @@ Mismatch
 The Pelgrom hand figure of ``dhora size ldo`` gives 0.23 mV for the composite pair (0.24 mV in the 30-sample run) and 0.38 mV for the tap, against 0.22 mV simulated, so its total of 0.45 mV is high. Its tap-current term takes MP7's gm/ID from the table's longest pfet, since 60 um of series L is off the grid, and adds the terms as independent, so it is an upper bound rather than an estimate.
 
 The 300-sample figure is over the reference's 0.35 mV share by 3 %. The split of the hand figure is in the sizing report (``dhora size ldo``). The composite pair's 1,375 um2 of gate and the divider's 5,300 um2 of body would both have to grow by about a fifth to reach the share.
+
+The mirror units were later widened to 2 fingers of 25/8 um for the headroom of MP4 at -40 C (*bias_ref*). With them the same runs gave 0.22 mV in 30 samples and 0.32 mV in 300 (``--samples 300 --corner tt --at vdd=1.8 --at temp=27``, 2026-12-23), inside the share, and the hand figure fell to 0.32 mV.
