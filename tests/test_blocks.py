@@ -65,15 +65,21 @@ def _nets(gds):
     return layout, top, probe
 
 
-def _pin_centre(layout, top, cell_name, pin):
-    """Centre (um, top cell) of a pin of the one MOS drawn in the cell named cell_name."""
+def _pin_centres(layout, top, cell_name, pin):
+    """Centres (um, top cell) of a pin of every MOS drawn in the cell named cell_name."""
     instances = [inst for inst in top.each_inst() if inst.cell.name == cell_name]
-    assert len(instances) == 1, cell_name
     params = _mos_params(cell_name)
     scratch = db.Layout()
     scratch.dbu = 0.001
     box = devices.mos(scratch, *params).pins[pin][0]
-    return instances[0].dcplx_trans * box.center()
+    return [inst.dcplx_trans * box.center() for inst in instances]
+
+
+def _pin_centre(layout, top, cell_name, pin):
+    """Centre (um, top cell) of a pin of the one MOS drawn in the cell named cell_name."""
+    centres = _pin_centres(layout, top, cell_name, pin)
+    assert len(centres) == 1, cell_name
+    return centres[0]
 
 
 def _mos_params(cell_name):
@@ -193,20 +199,25 @@ def _swap(item, old, new):
 
 def test_changed_size_is_drawn(bias_ref_gds, changed_gds):
     layout, top, _ = _labels(bias_ref_gds)
-    assert layout.cell("nfet_lvt_w6_l1_nf1") is None
-    assert _diff_height(layout, "nfet_lvt_w4_l1_nf1") == pytest.approx(4.0)
+    assert layout.cell("nfet_lvt_w6_l4_nf1") is None
+    assert _diff_height(layout, "nfet_lvt_w1_l4_nf1") == pytest.approx(1.0)
     layout, top, _ = _labels(changed_gds)
-    assert layout.cell("nfet_lvt_w4_l1_nf1") is None
-    assert _diff_height(layout, "nfet_lvt_w6_l1_nf1") == pytest.approx(6.0)
+    assert layout.cell("nfet_lvt_w1_l4_nf1") is None
+    assert _diff_height(layout, "nfet_lvt_w6_l4_nf1") == pytest.approx(6.0)
 
 
 @pytest.mark.parametrize("which, gate_on, not_on", [("bias_ref_gds", "s", "V1"), ("changed_gds", "V1", "s")])
 def test_moved_net_is_wired(request, which, gate_on, not_on):
     gds = request.getfixturevalue(which)
-    mn6 = "nfet_lvt_w4_l1_nf1" if which == "bias_ref_gds" else "nfet_lvt_w6_l1_nf1"
+    mn6 = "nfet_lvt_w1_l4_nf1" if which == "bias_ref_gds" else "nfet_lvt_w6_l4_nf1"
     layout, top, probe = _nets(gds)
     _, _, texts = _labels(gds)
-    gate = probe(_pin_centre(layout, top, "nfet_lvt_w0p42_l1_nf1", "g"))
+
+    # MS1 and MS2 share one cell, so MS1 is told apart by its drain, which joins the drain of MN1 on a
+    a = probe(_pin_centre(layout, top, "nfet_lvt_w5_l1_nf4", "d"))
+    drains = _pin_centres(layout, top, "nfet_lvt_w0p42_l1_nf1", "d")
+    gates = _pin_centres(layout, top, "nfet_lvt_w0p42_l1_nf1", "g")
+    (gate,) = [probe(gate_pin) for drain_pin, gate_pin in zip(drains, gates) if probe(drain_pin) == a]
     nets = {"V1": probe(texts["V1"][0]), "s": probe(_pin_centre(layout, top, mn6, "d"))}
     assert None not in (gate, *nets.values())
     assert gate == nets[gate_on]
@@ -216,9 +227,9 @@ def test_moved_net_is_wired(request, which, gate_on, not_on):
 # netlists that the floorplan refuses
 
 @pytest.mark.parametrize("edit, message", [
-    ({"add": ["XMP1c a a VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=8"]},
+    ({"add": [f"XMP1c_{n} a a VIN VIN {PFET} w=25 l=8" for n in (1, 2)]},
      "core_mirror: pattern FFFFFCCEABBAECCFFFFF has 2 units of MP1, the netlist 3"),
-    ({"drop": ["XMP5j"]}, "core_mirror: pattern FFFFFCCEABBAECCFFFFF has 10 units of MP5, the netlist 9"),
+    ({"drop": ["XMP5j_1", "XMP5j_2"]}, "core_mirror: pattern FFFFFCCEABBAECCFFFFF has 10 units of MP5, the netlist 9"),
     ({"drop": ["XRT13"]}, "divider: pattern DTTTTTTBTBTTTTTTD has 13 units of RT, the netlist 12"),
     ({"add": [f"XMN2f_{n} VREF g c4 VSS {NFET} w=4 l=1.25" for n in range(1, 26)]},
      "composite_pair: pattern BABABABABAB has 5 units of MN2, the netlist 6"),
@@ -239,43 +250,45 @@ def test_device_in_one_source_only_fails(tmp_path, edit, message):
         blocks.build("ref", tmp_path / "out.gds", netlist=_edited(tmp_path, **edit))
 
 
-@pytest.mark.parametrize("old, new, message", [
-    (f"XMN6 s x VSS VSS {NFET} w=4 l=1", f"XMN6 s x VSS VIN {NFET} w=4 l=1",
+@pytest.mark.parametrize("replace, message", [
+    ([(f"XMN6 s x VSS VSS {NFET} w=1 l=4", f"XMN6 s x VSS VIN {NFET} w=1 l=4")],
      "MN6: b is on VIN, but its ring nfets_ring is on VSS"),
-    (f"XMP6 s V1 VIN VIN {PFET} w=0.42 l=20", f"XMP6 s V1 VIN VSS {PFET} w=0.42 l=20",
-     "MP6: b is on VSS, but its ring pfets_ring is on VIN"),
-    (f"XMP1b a a VIN VIN {PFET} w=2 l=8", f"XMP1b a a VIN a {PFET} w=2 l=8",
+    ([(f"XMP6b u1 V1 VIN VIN {PFET} w=0.42 l=20", f"XMP6b u1 V1 VIN VSS {PFET} w=0.42 l=20")],
+     "MP6b: b is on VSS, but its ring pfets_ring is on VIN"),
+    ([(f"XMP1b_{n} a a VIN VIN {PFET} w=25 l=8", f"XMP1b_{n} a a VIN a {PFET} w=25 l=8") for n in (1, 2)],
      "MP1b: b is on a, but its ring mirror_ring is on VIN"),
-    (f"XMN3f_25 VIN g VREF VSS {NFET} w=4 l=1.25", f"XMN3f_25 VIN g VREF VIN {NFET} w=4 l=1.25",
+    ([(f"XMN3f_25 VIN g VREF VSS {NFET} w=4 l=1.25", f"XMN3f_25 VIN g VREF VIN {NFET} w=4 l=1.25")],
      "XMN3f_25 differs from XMN3f_1 in its nets"),
-    ("XRB r VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=174.5", "XRB r VSS VIN sky130_fd_pr__res_xhigh_po_1p41 l=174.5",
+    ([("XRB r VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=174.5", "XRB r VSS VIN sky130_fd_pr__res_xhigh_po_1p41 l=174.5")],
      "RB: sub is on VIN, but its ring rb_ring is on VSS"),
-    ("XRD2 b1 VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=120", "XRD2 b1 VSS t sky130_fd_pr__res_xhigh_po_2p85 l=120",
+    ([("XRD2 b1 VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=120", "XRD2 b1 VSS t sky130_fd_pr__res_xhigh_po_2p85 l=120")],
      "RD2: sub is on t, but its ring divider is on VSS"),
 ])
-def test_body_off_its_ring_net_fails(tmp_path, old, new, message):
+def test_body_off_its_ring_net_fails(tmp_path, replace, message):
     with pytest.raises(BlockError, match=message):
-        blocks.build("ref", tmp_path / "out.gds", netlist=_edited(tmp_path, replace=[(old, new)]))
+        blocks.build("ref", tmp_path / "out.gds", netlist=_edited(tmp_path, replace=replace))
 
 
-@pytest.mark.parametrize("old, new, message", [
-    (f"XMP1b a a VIN VIN {PFET} w=2 l=8", f"XMP1b a a VIN VIN {PFET} w=2 l=9",
+@pytest.mark.parametrize("replace, message", [
+    ([(f"XMP1b_{n} a a VIN VIN {PFET} w=25 l=8", f"XMP1b_{n} a a VIN VIN {PFET} w=25 l=9") for n in (1, 2)],
      "core_mirror: units of MP1 differ in model, w, l or fingers"),
-    ("XRT2 d1 d2 VSS sky130_fd_pr__res_xhigh_po_2p85 l=125", "XRT2 d1 d2 VSS sky130_fd_pr__res_xhigh_po_2p85 l=130",
+    ([("XRT2 d1 d2 VSS sky130_fd_pr__res_xhigh_po_2p85 l=125", "XRT2 d1 d2 VSS sky130_fd_pr__res_xhigh_po_2p85 l=130")],
      r"divider: units of RT differ in l \(125.0, 130.0\)"),
-    ("XRT2 d1 d2 VSS sky130_fd_pr__res_xhigh_po_2p85 l=125", "XRT2 d1 d2 VSS sky130_fd_pr__res_xhigh_po_1p41 l=125",
+    ([("XRT2 d1 d2 VSS sky130_fd_pr__res_xhigh_po_2p85 l=125", "XRT2 d1 d2 VSS sky130_fd_pr__res_xhigh_po_1p41 l=125")],
      "divider: units of sky130_fd_pr__res_xhigh_po_1p41, sky130_fd_pr__res_xhigh_po_2p85 cannot share one array"),
-    (f"XMN6 s x VSS VSS {NFET} w=4 l=1", f"XMN6 s x VSS VSS {NFET} w=4 l=1 m=2", "MN6 .* has parameters m, which are not drawn"),
-    (f"XMN6 s x VSS VSS {NFET} w=4 l=1", f"XMN6 s x VSS VSS {NFET} l=1", "MN6 .* has no w"),
-    (f"XMN6 s x VSS VSS {NFET} w=4 l=1", "XMN6 s x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1",
+    ([(f"XMN6 s x VSS VSS {NFET} w=1 l=4", f"XMN6 s x VSS VSS {NFET} w=1 l=4 m=2")],
+     "MN6 .* has parameters m, which are not drawn"),
+    ([(f"XMN6 s x VSS VSS {NFET} w=1 l=4", f"XMN6 s x VSS VSS {NFET} l=4")], "MN6 .* has no w"),
+    ([(f"XMN6 s x VSS VSS {NFET} w=1 l=4", "XMN6 s x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4")],
      "MN6: no generator draws sky130_fd_pr__nfet_g5v0d10v5"),
-    (f"XMN6 s x VSS VSS {NFET} w=4 l=1", f"XMN6 s x VSS VSS {NFET} w=4.001 l=1", "MN6: .*not on the 0.005 um grid"),
-    ("XQ1 VSS VSS x sky130_fd_pr__pnp_05v5_W3p40L3p40", "XQ1 VSS x sky130_fd_pr__pnp_05v5_W3p40L3p40",
+    ([(f"XMN6 s x VSS VSS {NFET} w=1 l=4", f"XMN6 s x VSS VSS {NFET} w=1.001 l=4")],
+     "MN6: .*not on the 0.005 um grid"),
+    ([("XQ1 VSS VSS x sky130_fd_pr__pnp_05v5_W3p40L3p40", "XQ1 VSS x sky130_fd_pr__pnp_05v5_W3p40L3p40")],
      "Q1 has 2 nets, but sky130_fd_pr__pnp_05v5_W3p40L3p40 has the terminals c b e"),
 ])
-def test_netlist_the_generators_cannot_draw_fails(tmp_path, old, new, message):
+def test_netlist_the_generators_cannot_draw_fails(tmp_path, replace, message):
     with pytest.raises(BlockError, match=message):
-        blocks.build("ref", tmp_path / "out.gds", netlist=_edited(tmp_path, replace=[(old, new)]))
+        blocks.build("ref", tmp_path / "out.gds", netlist=_edited(tmp_path, replace=replace))
 
 
 def test_body_of_every_finger_off_its_ring_net_fails(tmp_path):

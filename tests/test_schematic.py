@@ -27,7 +27,7 @@ def test_reads_the_committed_schematic():
     assert sink.nets == ("a", "x", "r", "VSS") and sink.model == ref.NFET
     assert sink.instances == tuple(f"XMN1_{n}" for n in range(1, ref.SINK.fingers + 1))
     assert cell.devices["MN2a"].fingers == ref.COMPOSITE_UNIT.fingers
-    assert cell.devices["MP1a"].fingers == 1
+    assert cell.devices["MP1a"].fingers == ref.MIRROR_UNIT.fingers
     assert cell.devices["Q3"].nets == ("VSS", "e2", "V1") and cell.devices["Q3"].params == {}
     assert cell.devices["RT13"].nets == ("d12", "t", "VSS") and cell.devices["RT13"].l == ref.RT.l
     assert list(cell.devices)[:3] == ["MP1a", "MP1b", "MP2a"]
