@@ -8,7 +8,7 @@ Chosen circuit
 
 A divider of 15 equal-width res_xhigh_po_2p85 units hangs across VEB(Q2). Thirteen units of 125 um run from e2 to the tap t and two units of 120 um from t to VSS, which gives t = 0.128 VEB(Q2) plus the drop of the pair's current in the divider. The composite pair sits on the tap. MN2 is five units in series from t to VREF and MN3 is six units in parallel from VREF to VIN. Every unit is 25 fingers of 4/1.25 um, and all gates share the node g. With both devices in weak inversion and MN3 saturated, VREF - t = UT ln(1 + K) with K = S3/S2 = 30, which is PTAT and free of the threshold to first order. The tap is CTAT and flat over process, so the sum is flat.
 
-The gate g is set by MN4, two series units of 16 fingers of 4/1.25 um from g to t, which carries IX from MP7 (three series pfet units of 1/20 um on the mirror gate). MN4 has the units' own L, so its threshold tracks the pair's, and the pair's current IC is a fixed fraction of IX at every corner.
+The gate g is set by MN4, two series units of 16 fingers of 4/1.25 um from g to t, which carries IX from MP7 (a pfet on the mirror gate, now one unit of 8.4/20 um). MN4 has the units' own L, so its threshold tracks the pair's, and the pair's current IC is a fixed fraction of IX at every corner.
 
 .. list-table:: Operating point at tt, 27 C and 1.8 V (schematic)
    :header-rows: 1

@@ -132,7 +132,7 @@ BIAS_REF = Floorplan("bias_ref", substrate="VSS", rows=(
     # junctions, the core resistor turned heads up, and the divider across e2
     (Row(("Q1", "Q2", "Q3")), Ring("rb", "p", "VSS", (Meander("RB", 2, "MX"),)), DIVIDER),
     (Ring("pair", "p", "VSS", (COMPOSITE_PAIR,)),),
-    # other nfets, then the mirror with MP6 and the MP7 stack beside it, their wells merged
+    # other nfets, then the mirror with MP6 and MP7 beside it, their wells merged
     (Ring("nfets", "p", "VSS", ("MN1", "MN4", "MN6", "MS1", "MS2")),
      Row((Ring("mirror", "n", "VIN", (CORE_MIRROR,)), Ring("pfets", "n", "VIN", ("MP6", "MP7"))))),
 ))

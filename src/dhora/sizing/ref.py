@@ -114,7 +114,7 @@ def netlist_lines() -> list[str]:
         lines += _mos(f"MN4{UNIT_LETTERS[n]}", d, "g", s, "VSS", NFET, DIODE_UNIT)
     for n, (d, s) in enumerate(chain("g", "VIN", MP7_UNITS, "k")):
         lines += _mos(f"MP7{UNIT_LETTERS[n]}", d, "a", s, "VIN", PFET, IX_UNIT)
-    lines += ["", "* start-up: MS1 pulls the mirror gate down until VEB(Q1) turns MN6 on"]
+    lines += ["", "* start-up: while s is high MS1 pulls the mirror gate down and MS2 holds VREF at VSS; VEB(Q1) turns MN6 on"]
     for n, (d, s) in enumerate(chain("s", "VIN", MP6_UNITS, "u")):
         lines += _mos(f"MP6{UNIT_LETTERS[n]}", d, "V1", s, "VIN", PFET, MP6_UNIT)
     lines += _mos("MN6", "s", "x", "VSS", "VSS", NFET, MN6)
