@@ -56,7 +56,7 @@ Review of the architecture
      - The specification's rows imply about 450 regulator runs, 90 more for the R2 fault and 35 mixer transients. A wide pass device extracted as 1,550 fingers made a 2 us transient 8 times slower (30 s). CI would then run past 60 minutes on 2 cores.
      - high
      - A small pass device, and step and start-up decks with the fewest time points (fixed largest step, no saved vectors). A whole CI run is timed on 2 cores (signoff -j 2) once the first layout exists, and the time is recorded.
-     - .ci/run prints the seconds of every step. With bias_ref and the gm/ID tables, a whole CI run took 358 s on two cores (*CI timing*). The regulator's transients are not built yet, so the timing must be taken again when they are.
+     - .ci/run prints the seconds of every step. With bias_ref and the gm/ID tables, a whole CI run took 650 s on two cores (*CI timing*). The regulator's transients are not built yet, so the timing must be taken again when they are.
    * - DR9
      - A centroid check whose grid step is the placement pitch misses a one-pitch move. With N units a side the centroid shifts by only 1/N of a step, so the moved OTA unit fault would pass.
      - medium
