@@ -170,4 +170,4 @@ The Pelgrom hand figure of ``dhora size ldo`` gives 0.23 mV for the composite pa
 
 The 300-sample figure is over the reference's 0.35 mV share by 3 %. The split of the hand figure is in the sizing report (``dhora size ldo``). The composite pair's 1,375 um2 of gate and the divider's 5,300 um2 of body would both have to grow by about a fifth to reach the share.
 
-The mirror units were later widened to 2 fingers of 25/8 um for the headroom of MP4 at -40 C (*bias_ref*). With them the same runs gave 0.22 mV in 30 samples and 0.32 mV in 300 (``--samples 300 --corner tt --at vdd=1.8 --at temp=27``, 2026-12-23), inside the share, and the hand figure fell to 0.32 mV.
+The mirror units were later widened to 2 fingers of 25/8 um for the headroom of MP4 at -40 C (*bias_ref*). With them the same runs gave 0.22 mV in 30 samples and 0.32 mV in 300 (``--samples 300 --corner tt --at vdd=1.8 --at temp=27``, 2026-12-23), inside the share, and the hand figure fell to 0.32 mV. MP7 is now one device of L 20 um, which the tables reach, so the tap-current term takes MP7's gm/ID at its own L.
