@@ -1,0 +1,22 @@
+* bias_ldo DC: output, tap, quiescent current and mixer bias current
+.param vdd=1.8 iload=0 vtap_load=0
+vin vin 0 {vdd}
+xldo vin vout vout vtap ibias 0 bias_ldo
+iload vout 0 {iload}
+* the mixer's bias port: at most 50 nA DC on VTAP
+ivtap vtap 0 {vtap_load*50n}
+* the mixer's sink reference, stood in by 0.6 V as in the reference bench
+vbias ibias 0 0.6
+
+.control
+op
+let vout = v(vout)
+let vtap = v(vtap)
+let iq_ua = -i(vin) * 1e6
+let ibias_ua = i(vbias) * 1e6
+echo "vout = $&vout"
+echo "vtap = $&vtap"
+echo "iq_ua = $&iq_ua"
+echo "ibias_ua = $&ibias_ua"
+.endc
+.end

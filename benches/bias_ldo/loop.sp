@@ -1,0 +1,39 @@
+* bias_ldo loop gain by Middlebrook's double injection between VOUT and SENSE
+.param vdd=1.8 iload=0 vtap_load=0
+vin vin 0 {vdd}
+xldo vin vout sense vtap ibias 0 bias_ldo
+iload vout 0 {iload}
+* the mixer's bias port: at most 2 pF and 50 nA DC on VTAP
+cvtap vtap 0 {max(vtap_load*2p, 1e-18)}
+ivtap vtap 0 {vtap_load*50n}
+vbias ibias 0 0.6
+* the probe: vz carries every path from VOUT back into the loop, iz injects at VOUT
+vz sense vout dc 0 ac 0
+iz 0 vout dc 0 ac 0
+
+.control
+alter @vz[acmag] = 1
+alter @iz[acmag] = 0
+ac dec 40 1 10g
+let tv = -v(vout) / v(sense)
+alter @vz[acmag] = 0
+alter @iz[acmag] = 1
+ac dec 40 1 10g
+let ti = (1 + i(vz)) / (-i(vz))
+let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let t_db = db(t)
+let t_deg = 180 / pi * cph(t)
+meas ac f_cross when t_db = 0 fall = 1
+meas ac phase_cross find t_deg when t_db = 0 fall = 1
+let pm_deg = 180 + phase_cross
+* the gain margin, read where the phase first falls through -180 deg
+meas ac f_180 when t_deg = -180 fall = 1
+meas ac t_180 find t_db when t_deg = -180 fall = 1
+let gm_db = -t_180
+let dc_gain_db = t_db[0]
+echo "pm_deg = $&pm_deg"
+echo "gm_db = $&gm_db"
+echo "f_cross_hz = $&f_cross"
+echo "loop_dc_db = $&dc_gain_db"
+.endc
+.end

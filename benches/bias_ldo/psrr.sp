@@ -1,0 +1,17 @@
+* bias_ldo supply rejection from VIN to VOUT
+.param vdd=1.8 iload=0 vtap_load=0
+vin vin 0 dc {vdd} ac 1
+xldo vin vout vout vtap ibias 0 bias_ldo
+iload vout 0 {iload}
+ivtap vtap 0 {vtap_load*50n}
+vbias ibias 0 0.6
+
+.control
+ac dec 20 1k 3g
+let rejection_db = -db(v(vout))
+meas ac at_10k find rejection_db at = 10k
+meas ac hf_min min rejection_db from = 1meg to = 3g
+echo "psrr_10k_db = $&at_10k"
+echo "psrr_hf_min_db = $&hf_min"
+.endc
+.end

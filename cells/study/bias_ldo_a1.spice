@@ -1,0 +1,167 @@
+* study draft: PMOS-input folded cascode error amplifier, biased from V1
+.subckt ldo_ota_draft VIN INP INN OUT V1 PB NB VSS
+* bias master: (V1 - VGS)/R into the pfet diode PB
+XMB0 PB V1 rb VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+XRB0 rb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=80
+XMBP_1 PB PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+* nfet bias diode NB
+XMBN1_1 NB PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XMBN2_1 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+* cascode gates
+XMBC1_1 vcn PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XMBC2_1 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XMBC3_1 vcp vcp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4
+XMBC4_1 vcp NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+* tail and pair; INP raises OUT
+XMT_1 tail PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XMT_2 tail PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XMT_3 tail PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XMT_4 tail PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XM1_1 f1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM1_2 f1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM1_3 f1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM1_4 f1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM1_5 f1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM1_6 f1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM1_7 f1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM1_8 f1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM1_9 f1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM1_10 f1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM2_1 f2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM2_2 f2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM2_3 f2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM2_4 f2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM2_5 f2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM2_6 f2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM2_7 f2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM2_8 f2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM2_9 f2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+XM2_10 f2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=8
+* folding sinks and nfet cascodes
+XMS1_1 f1 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XMS1_2 f1 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XMS1_3 f1 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XMS2_1 f2 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XMS2_2 f2 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XMS2_3 f2 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XMC1_1 x1 vcn f1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+XMC2_1 OUT vcn f2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+* pfet cascode mirror
+XMP1_1 y1 x1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XMP2_1 y2 x1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XMPC1_1 x1 vcp y1 VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XMPC2_1 OUT vcp y2 VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+.ends
+
+* study draft: output stage, native follower with level shift and pull-up, pass device, divider, COUT
+.subckt ldo_output_a1 VIN VOUT SENSE VTAP FB OUT PB VSS
+* pass device
+XMPASS_1 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_2 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_3 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_4 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_5 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_6 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_7 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_8 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_9 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_10 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_11 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_12 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_13 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_14 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_15 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+XMPASS_16 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
+* native follower, level shift with its capacitor, flat pull-up
+XMF_1 VIN OUT fs VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5
+XMF_2 VIN OUT fs VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5
+XMF_3 VIN OUT fs VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5
+XMF_4 VIN OUT fs VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5
+XRS pg fs VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
+XCS pg fs sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XMPU_1 pg PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+* follower sinks: fixed from PB, load-adaptive from a 1/100 pass replica
+XMFB_1 nf PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XMFB_2 nf PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XMFD_1 nf nf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XMFS_1 fs nf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XMFS_2 fs nf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XMRP_1 nr pg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35
+XMRD_1 nr nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+XMRS_1 fs nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+* bleed that follows the pass leakage: 1/10 replica held off, mirrored 1:30
+XMLP_1 nl VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
+XMLD_1 nl nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_1 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_2 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_3 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_4 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_5 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_6 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_7 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_8 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_9 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_10 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_11 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_12 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_13 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_14 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_15 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_16 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_17 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_18 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_19 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_20 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_21 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_22 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_23 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_24 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_25 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_26 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_27 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_28 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_29 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XMLS_30 VOUT nl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+* divider: R1 16 units from SENSE to FB, R2 4 units to VSS, VTAP 10 units above VSS
+XRD1 SENSE d1 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD2 d1 d2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD3 d2 d3 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD4 d3 d4 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD5 d4 d5 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD6 d5 VTAP VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD7 VTAP d7 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD8 d7 d8 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD9 d8 d9 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD10 d9 d10 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD11 d10 d11 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD12 d11 d12 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD13 d12 d13 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD14 d13 d14 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD15 d14 d15 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD16 d15 FB VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD17 FB e1 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD18 e1 e2 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD19 e2 e3 VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+XRD20 e3 VSS VSS sky130_fd_pr__res_xhigh_po_5p73 l=35.6
+* feed-forward across R1, COUT
+XCFF SENSE FB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCO1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCO2 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCO3 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCO4 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCO5 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCO6 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCO7 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCO8 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCO9 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCO10 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ends
+
+* study assembly of arrangement A1: slow main loop, Miller from SENSE to the amplifier output
+.subckt bias_ldo VIN VOUT SENSE VTAP IBIAS VSS
+xref VIN vref v1 IBIAS VSS bias_ref
+xota VIN fb vref out v1 pb nb VSS ldo_ota_draft
+xout VIN VOUT SENSE VTAP fb out pb VSS ldo_output_a1
+XCM SENSE cmz sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XRZ cmz out VSS sky130_fd_pr__res_xhigh_po_0p35 l=4.4
+.ends
