@@ -26,10 +26,13 @@ let t_deg = 180 / pi * cph(t)
 meas ac f_cross when t_db = 0 fall = 1
 meas ac phase_cross find t_deg when t_db = 0 fall = 1
 let pm_deg = 180 + phase_cross
-* the gain margin, read where the phase first falls through -180 deg
-meas ac f_180 when t_deg = -180 fall = 1
-meas ac t_180 find t_db when t_deg = -180 fall = 1
-let gm_db = -t_180
+* the gain margin at the highest loop gain above the crossing where the phase is at or below -180 deg;
+* without such a point below 10 GHz it is read at 10 GHz, a lower bound while the gain keeps falling
+let last = length(t_db) - 1
+let hz = real(frequency)
+let past = ((t_deg le -180) * (hz gt f_cross)) + (hz ge hz[last])
+let masked = t_db * (past gt 0) - 1000 * (past eq 0)
+let gm_db = -vecmax(masked)
 let dc_gain_db = t_db[0]
 echo "pm_deg = $&pm_deg"
 echo "gm_db = $&gm_db"
