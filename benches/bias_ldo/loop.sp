@@ -25,7 +25,11 @@ let t_db = db(t)
 let t_deg = 180 / pi * cph(t)
 meas ac f_cross when t_db = 0 fall = 1
 meas ac phase_cross find t_deg when t_db = 0 fall = 1
-let pm_deg = 180 + phase_cross
+let pm_deg = 180 + phase_cross - 360 * floor((phase_cross + 180) / 360)
+* a phase that climbs past 90 deg below the crossing means a right-half-plane pole of the broken loop,
+* where a margin read at the crossing says nothing, so no margin is printed then
+let below = real(frequency) lt f_cross
+let phase_rise_deg = vecmax(t_deg * below - 1000 * (1 - below))
 * the gain margin at the highest loop gain above the crossing where the phase is at or below -180 deg;
 * without such a point below 10 GHz it is read at 10 GHz, a lower bound while the gain keeps falling
 let last = length(t_db) - 1
@@ -34,7 +38,12 @@ let past = ((t_deg le -180) * (hz gt f_cross)) + (hz ge hz[last])
 let masked = t_db * (past gt 0) - 1000 * (past eq 0)
 let gm_db = -vecmax(masked)
 let dc_gain_db = t_db[0]
-echo "pm_deg = $&pm_deg"
+if phase_rise_deg le 90
+  echo "pm_deg = $&pm_deg"
+else
+  echo "loop: the phase rises to $&phase_rise_deg deg below the crossing, so the margin is undecided"
+end
+echo "phase_rise_deg = $&phase_rise_deg"
 echo "gm_db = $&gm_db"
 echo "f_cross_hz = $&f_cross"
 echo "loop_dc_db = $&dc_gain_db"

@@ -111,6 +111,21 @@ def _netlist(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def _study(arguments: argparse.Namespace) -> int:
+    from dhora import loopstudy
+
+    try:
+        page, failed = loopstudy.write(arguments.arrangement, arguments.ref, arguments.jobs, arguments.out)
+    except loopstudy.StudyError as error:
+        print(f"dhora study loop: {error}", file=sys.stderr)
+        return 1
+    print(page)
+    if failed:
+        print(f"dhora study loop: {failed} runs failed; the page lists them", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _verify(arguments: argparse.Namespace) -> int:
     command = ["signoff", "run", SIGNOFF_CONFIG[arguments.name]]
     try:
@@ -164,6 +179,15 @@ def _parser() -> argparse.ArgumentParser:
     check.add_argument("--gds", help="layout to check (default build/gds/CELL.gds)")
     check.set_defaults(handler=_check)
 
+    study = commands.add_parser("study", help="the regulator's loop study on the schematic")
+    study_kinds = study.add_subparsers(dest="kind", required=True, metavar="KIND")
+    loop = study_kinds.add_parser("loop", help="an arrangement's figures at the study's points")
+    loop.add_argument("arrangement", help="tag of cells/study/bias_ldo_TAG.spice, e.g. a1")
+    loop.add_argument("--ref", default="bias_ref.spice", help="reference netlist under cells/")
+    loop.add_argument("--jobs", type=int, default=2, help="simulations at once")
+    loop.add_argument("--out", help="page to write (default doc/loop_study/TAG.rst)")
+    loop.set_defaults(handler=_study)
+
     verify = commands.add_parser("verify", help="run signoff on a block")
     verify.add_argument("name", choices=sorted(SIGNOFF_CONFIG))
     verify.set_defaults(handler=_verify)
@@ -196,6 +220,8 @@ def _label(arguments: argparse.Namespace) -> str:
         return f"lut {arguments.step}"
     if arguments.command == "size":
         return f"size {arguments.block}"
+    if arguments.command == "study":
+        return f"study {arguments.kind}"
     if arguments.command == "views":
         return f"views {arguments.name}"
     return arguments.command

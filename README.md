@@ -29,6 +29,8 @@ python3 -m pip install -e '.[test]' && make test
 | `python3 -m dhora.bench_lut --jobs 2` | Times the table build against one ngspice process per device, L and temperature, checks that both give the same tables and writes `doc/lut_benchmark.rst` (about 45 minutes on two cores; not part of CI) |
 | `dhora netlist ref` | Writes the schematic `cells/bias_ref.spice` from the sizes in `dhora.sizing.ref`. The schematic is committed, and `make` does not write it |
 | `signoff sim signoff/vref_study.toml BENCH --schematic` | The VREF study's runs, at the specification's corners and two crossings; `-D schematic=study/bias_ref_attemptN.spice` runs an earlier attempt (doc/vref_study.rst) |
+| `signoff sim signoff/loop_study.toml BENCH --schematic -D arr=TAG` | The regulator's benches (`dc`, `loop`, `psrr`, `step`, `startup`, `leak`) on the loop study's arrangement `cells/study/bias_ldo_TAG.spice`; `-D ref=study/bias_ref_mn3v1.spice` runs it on the reference variant with MN3's drains on V1 (doc/loop_study.rst) |
+| `dhora study loop TAG` | Runs every bench of the loop study at its six points for arrangement TAG and writes the table `doc/loop_study/TAG.rst`; `--ref` picks the reference netlist, `--jobs` the runs side by side. A failed run is marked in the table and gives exit 1 |
 | `dhora layout NAME` | Draws a block from its schematic netlist into `build/gds/` (`ref` reads `cells/bias_ref.spice` and gives `bias_ref.gds`); `--netlist FILE` draws from another netlist (doc/layout.rst) |
 | `dhora check NAME` | Centroid and guard ring check of the matched groups in a drawn block, with the groups that the block's floorplan declares (doc/layout_check.rst) |
 | `dhora figures NAME` | Writes the figures page of a block (`doc/bias_ref_figures.rst`) from the last sign-off run |
