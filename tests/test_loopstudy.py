@@ -88,7 +88,8 @@ def test_job_keeps_each_figure_at_each_load(tmp_path, monkeypatch):
     _project(tmp_path)
     _signoff(tmp_path, monkeypatch, "dc sf iload=0.0 temp=-40.0 vdd=1.7: vout=1.001, iq_ua=30.5\n"
                                     "dc sf iload=0.003 temp=-40.0 vdd=1.7: vout=0.995, iq_ua=33.1\n")
-    kept = loopstudy._job("x", "bias_ref.spice", "dc", POINTS[0], (0.0, 3e-3), ("vout", "iq_ua"))
+    kept, missing = loopstudy._job("x", "bias_ref.spice", "dc", POINTS[0], (0.0, 3e-3), ("vout", "iq_ua"))
+    assert not missing
     assert kept[("dc", "P1", 3e-3, "vout")] == 0.995
     assert kept[("dc", "P1", 0.0, "iq_ua")] == 30.5
     assert 'name = "loop_x_dc_P1"' in (tmp_path / "build/loop_study/loop_x_dc_P1.toml").read_text()
@@ -102,19 +103,20 @@ def test_job_missing_load_raises(tmp_path, monkeypatch):
         loopstudy._job("x", "bias_ref.spice", "dc", POINTS[0], (0.0, 3e-3), ("vout", "iq_ua"))
 
 
-def test_job_missing_figure_raises(tmp_path, monkeypatch):
+def test_job_missing_figure_is_listed_and_the_rest_kept(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     _project(tmp_path)
     _signoff(tmp_path, monkeypatch, "dc sf iload=0.0 temp=-40.0 vdd=1.7: vout=1.001\n")
-    with pytest.raises(StudyError, match="iq_ua is missing"):
-        loopstudy._job("x", "bias_ref.spice", "dc", POINTS[0], (0.0,), ("vout", "iq_ua"))
+    kept, missing = loopstudy._job("x", "bias_ref.spice", "dc", POINTS[0], (0.0,), ("vout", "iq_ua"))
+    assert kept == {("dc", "P1", 0.0, "vout"): 1.001}
+    assert len(missing) == 1 and "iq_ua is missing" in missing[0] and "vout=1.001" in missing[0]
 
 
 def test_job_leak_passes_the_finger_count(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     _project(tmp_path)
     _signoff(tmp_path, monkeypatch, "leak fs fingers=1.0 temp=85.0 vdd=1.9: headroom_mv=26.1, leak_ua=51.5\n")
-    kept = loopstudy._job("x", "bias_ref.spice", "leak", POINTS[1], (None,), ("headroom_mv", "leak_ua"))
+    kept, _ = loopstudy._job("x", "bias_ref.spice", "leak", POINTS[1], (None,), ("headroom_mv", "leak_ua"))
     assert kept[("leak", "P2", None, "leak_ua")] == 51.5
 
 

@@ -157,16 +157,19 @@ def _job(arr: str, ref: str, bench: str, point: Point, loads, figures):
     except FileNotFoundError:
         raise StudyError("the signoff command is not installed") from None
     results = parse(bench, point.corner, done.stdout)
-    kept = {}
+    kept, missing = {}, []
     for load in loads:
         conditions = _conditions(point, load, extra)
         if conditions not in results:
             raise StudyError(f"{bench} at {point.name} ({point.corner}): no result at {dict(conditions)}")
         for figure in figures:
-            if figure not in results[conditions]:
-                raise StudyError(f"{bench} at {point.name}: {figure} is missing at {dict(conditions)}")
-            kept[(bench, point.name, load, figure)] = results[conditions][figure]
-    return kept
+            if figure in results[conditions]:
+                kept[(bench, point.name, load, figure)] = results[conditions][figure]
+            else:
+                printed = ", ".join(f"{name}={value:g}" for name, value in results[conditions].items())
+                missing.append(f"{bench} at {point.name}: {figure} is missing at {dict(conditions)} "
+                               f"(printed: {printed})")
+    return kept, missing
 
 
 def run(arr: str, ref: str = "bias_ref.spice", jobs: int = 2) -> dict:
@@ -178,7 +181,9 @@ def run(arr: str, ref: str = "bias_ref.spice", jobs: int = 2) -> dict:
         futures = [pool.submit(_job, arr, ref, *item) for item in work]
         for future in futures:
             try:
-                figures.update(future.result())
+                kept, missing = future.result()
+                figures.update(kept)
+                failures += missing
             except StudyError as error:
                 failures.append(str(error))
     return {"figures": figures, "failures": failures}
