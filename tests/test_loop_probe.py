@@ -106,7 +106,8 @@ def test_probe_reads_the_gain_margin(tmp_path):
     ratio = return_ratio(sweep, **TWO_PATHS)
     phase = np.degrees(np.unwrap(np.angle(return_ratio(np.logspace(0, 10, 100001), **TWO_PATHS))))[-40001:]
     first = np.nonzero(phase <= -180)[0][0]
-    assert figures["gm_db"] == pytest.approx(-20 * np.log10(abs(ratio[first])), abs=0.5)
+    # 1 dB holds a reading at the first sweep point past -180 deg, 0.9 dB lower in gain at 40 points a decade
+    assert figures["gm_db"] == pytest.approx(-20 * np.log10(abs(ratio[first])), abs=1.0)
 
 
 # probes that must miss on the bilateral stand-in
@@ -119,13 +120,13 @@ MUTATIONS = {
 }
 
 
-MARGIN_LINE = "let pm_deg = 180 + phase_cross"
+MARGIN_LINE = "let pm_deg = "
 
 
 def margin_only(text: str) -> str:
     """The deck up to its phase margin, so that a mutated probe is judged on the margin alone."""
     assert text.count(MARGIN_LINE) == 1, f"loop.sp no longer holds {MARGIN_LINE!r}"
-    head = text[:text.index(MARGIN_LINE) + len(MARGIN_LINE)]
+    head = text[:text.index("\n", text.index(MARGIN_LINE))]
     return head + '\necho "pm_deg = $&pm_deg"\necho "f_cross_hz = $&f_cross"\n.endc\n.end\n'
 
 
