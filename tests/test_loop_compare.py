@@ -25,8 +25,8 @@ MIM_FARAD_PER_UM2 = 2e-15
 # large-signal limits; half or twice the droop still fails
 DROOP_RATIO = 1.4
 # the overshoot may be off by 30 % of the expected figure or 1 point, whichever is larger, since
-# the loop is second-order only near its crossing; an overshoot of half or twice the
-# expected figure fails from 3.3 % up, and a margin of half the loop bench's 80 deg fails too
+# the loop is second-order only near its crossing; half or twice the expected overshoot fails
+# from 3.3 % up, and where the step does not overshoot, a margin under 71 deg fails
 OVERSHOOT_SHARE = 0.3
 OVERSHOOT_POINTS = 1.0
 # the ringing frequency within 30 %, since the phase near the crossing sets it as well as the margin
