@@ -7,6 +7,9 @@ iload vout 0 {iload}
 ivtap vtap 0 {vtap_load*50n}
 * the mixer's sink reference, stood in by 0.6 V as in the reference bench
 vbias ibias 0 0.6
+* the regulated output as the start of the operating point: with the load source on VOUT the
+* solver can also land on a point with the pass device off and VOUT driven far below VSS
+.nodeset v(vout)=1.0
 
 .control
 op

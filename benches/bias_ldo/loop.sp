@@ -7,6 +7,9 @@ iload vout 0 {iload}
 cvtap vtap 0 {max(vtap_load*2p, 1e-18)}
 ivtap vtap 0 {vtap_load*50n}
 vbias ibias 0 0.6
+* the regulated output as the start of the operating point: with the load source on VOUT the
+* solver can also land on a point with the pass device off and VOUT driven far below VSS
+.nodeset v(vout)=1.0
 * the probe: vz carries every path from VOUT back into the loop, iz injects at VOUT
 vz sense vout dc 0 ac 0
 iz 0 vout dc 0 ac 0

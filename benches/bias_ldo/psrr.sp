@@ -5,6 +5,9 @@ xldo vin vout vout vtap ibias 0 bias_ldo
 iload vout 0 {iload}
 ivtap vtap 0 {vtap_load*50n}
 vbias ibias 0 0.6
+* the regulated output as the start of the operating point: with the load source on VOUT the
+* solver can also land on a point with the pass device off and VOUT driven far below VSS
+.nodeset v(vout)=1.0
 
 .control
 ac dec 20 1k 3g
