@@ -10,6 +10,9 @@ vbias ibias 0 0.6
 * the regulated output as the start of the operating point: with the load source on VOUT the
 * solver can also land on a point with the pass device off and VOUT driven far below VSS
 .nodeset v(vout)=1.0
+* source stepping from the first iteration, which follows the supply up as a start-up would;
+* a direct solve found VOUT at VIN on a regulator that starts up to 1.0 V
+.options noopiter gminsteps=0
 * the probe: vz carries every path from VOUT back into the loop, iz injects at VOUT
 vz sense vout dc 0 ac 0
 iz 0 vout dc 0 ac 0

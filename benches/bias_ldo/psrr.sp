@@ -8,6 +8,9 @@ vbias ibias 0 0.6
 * the regulated output as the start of the operating point: with the load source on VOUT the
 * solver can also land on a point with the pass device off and VOUT driven far below VSS
 .nodeset v(vout)=1.0
+* source stepping from the first iteration, which follows the supply up as a start-up would;
+* a direct solve found VOUT at VIN on a regulator that starts up to 1.0 V
+.options noopiter gminsteps=0
 
 .control
 ac dec 20 1k 3g
