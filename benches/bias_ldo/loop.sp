@@ -1,5 +1,6 @@
 * bias_ldo loop gain by Middlebrook's double injection between VOUT and SENSE
 .param vdd=1.8 iload=0 vtap_load=0
+.csparam iload_target={iload}
 vin vin 0 {vdd}
 xldo vin vout sense vtap ibias 0 bias_ldo
 iload vout 0 {iload}
@@ -18,6 +19,10 @@ vz sense vout dc 0 ac 0
 iz 0 vout dc 0 ac 0
 
 .control
+* the load is swept up from no load, so the operating point stays on the regulating branch; a
+* direct solve at 3 mA can land on a second point with VOUT near VIN, which start-up never reaches
+let load_step = iload_target / 30 + 1e-12 * (iload_target eq 0)
+dc iload 0 $&iload_target $&load_step
 alter @vz[acmag] = 1
 alter @iz[acmag] = 0
 ac dec 40 1 10g
