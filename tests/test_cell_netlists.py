@@ -23,7 +23,7 @@ def foreign_elements(path: Path) -> list[str]:
     return foreign
 
 
-@pytest.mark.parametrize("cell", ["cells/bias_ref.spice", "cells/study/ldo_ota_draft.spice"])
+@pytest.mark.parametrize("cell", ["cells/bias_ref.spice", "cells/ldo_output.spice", "cells/study/ldo_ota_draft.spice"])
 def test_cell_holds_kit_devices_only(cell):
     assert foreign_elements(ROOT / cell) == []
 

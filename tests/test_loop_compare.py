@@ -10,7 +10,7 @@ from dhora.ngspice import parse_figures
 ROOT = Path(__file__).resolve().parents[1]
 
 # the arrangement under comparison, changed to the chosen one once the study picks it
-ARRANGEMENT = "cells/study/bias_ldo_a1.spice"
+ARRANGEMENT = "cells/study/bias_ldo_a2d.spice"
 
 CONFIG = ROOT / "signoff" / "loop_study.toml"
 COPY_NAME = "loop_tests"
