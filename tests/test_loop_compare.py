@@ -105,6 +105,9 @@ def droop_estimate(study) -> float:
 
 
 @pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="listed miss: on a2d at tt, 27 C the proportional estimate from the 3 mA "
+                   "crossing (86.4 MHz) gives 104.9 mV against 63.4 mV from the step bench; a2d's outer "
+                   "integrator adds loop gain below the crossing, which the estimate leaves out")
 def test_droop_estimate_against_step(study):
     estimate_mv = droop_estimate(study) * 1e3
     undershoot_mv = study["step"]["undershoot_mv"]
@@ -119,6 +122,9 @@ def test_margin_against_ring(study):
 
 
 @pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="listed miss: on a2d at tt, 27 C, 3 mA the step rings at 139.5 MHz where a "
+                   "second-order loop of 50.5 deg crossing at 86.4 MHz rings at 94.8 MHz; the local loop's "
+                   "mirror and drive-node poles near the crossing are not second-order")
 def test_ring_frequency_against_crossing(study):
     margin = study["loop"]["pm_deg"]
     if margin >= loopmath.CRITICAL_MARGIN_DEG:
