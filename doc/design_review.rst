@@ -124,17 +124,17 @@ After the reference core was drawn, the plan was probed by simulation on the sch
      - With the pass gate held 0.22 to 0.34 V below VIN, an 80/0.35 um pass device leaks 250 to 430 uA at fs, 85 C, 1.9 V and no load, against 9 uA of divider and bleed, so VOUT rises to 1.24 to 1.8 V.
      - high
      - The gate drive pulls the pass gate up to VIN, and the pass L is chosen so that its leakage with the gate at its highest reachable voltage stays under half the least no-load sink.
-     - Not built yet. The locked row vout at fs, 85 C, 1.9 V and no load, and the output-stage study (pending).
+     - *Loop study*: the leak bench at fs, 85 C, 1.9 V for every arrangement. In a2d, the chosen loop, the pass gate reaches 35 mV below VIN there, the pass device leaks 10.4 uA, and the control devices sink it from SENSE, so VOUT is 1.0043 V at no load. The locked row vout is pending until bias_ldo is assembled.
    * - DR14
      - A Miller capacitor from VOUT into the amplifier is a second feedback path, so a probe at the divider node reads 89 to 98 deg where a probe at VOUT reads 28 to 48 deg.
      - high
      - VOUT carries only the pass drain, COUT and the load, and SENSE carries every path back into the loop. loop.sp puts the probe between VOUT and SENSE, and the phase margin is compared once with the step's ringing.
-     - Not built yet. The loop bench and row phase_margin (pending).
+     - loop.sp puts Middlebrook's probe between VOUT and SENSE and every other bench ties them. tests/test_loop_probe.py checks the probe on a stand-in with a second path from SENSE (68.65 deg by hand and by the probe, 85.4 deg by a single voltage injection), and tests/test_loop_compare.py compares the margin with the ringing on a2d. Row phase_margin is pending until bias_ldo is assembled.
    * - DR15
      - The undershoot is set by the amplifier's output node (0.1 to 0.4 pF moves it from 19 to 70 mV), not by the pass gate or COUT, and the estimate of DR7 does not show it.
      - high
      - The droop estimate is dV = Cp dG/(Cm + gm T/2), compared with the step bench at one point, with load-adaptive bias as the lever toward 30 mV.
-     - Not built yet. The step bench and row undershoot (pending).
+     - *Loop study*, What the step asks of a loop, and the droop estimate against the step bench in tests/test_loop_compare.py (a listed miss on a2d, 104.9 against 63.4 mV). Row undershoot is pending with its best figure, 117.0 mV.
    * - DR16
      - The paper's composite pair gives sigma(VREF) of 2.79 mV in 30 samples, 8 times the 0.35 mV share.
      - high
@@ -154,24 +154,130 @@ After the reference core was drawn, the plan was probed by simulation on the sch
      - The OTA pair's gate capacitance of a few pF on the 40 kOhm divider node makes a pole below 1 MHz, under the no-load crossover.
      - high
      - A feed-forward capacitor across R1, sized with the pair's input capacitance, and the feedback-node pole in the sizing report.
-     - Not built yet. The loop bench at the extremes (pending).
+     - Every arrangement has 0.97 pF across R1, and the loop bench runs at the six points of *Loop study*. The feedback node's pole in the sizing report comes with the error amplifier (pending).
    * - DR20
      - At no load the pass device's gm puts the output pole near 0.5 MHz, and the loop deck read 11.5 to 13.4 deg at no load against 45 to 48 deg at 3 mA. Once the pair's input capacitance is on the feedback node, no feed-forward capacitor helps.
      - high
      - No load is the compensation's design point and 3 mA the second, each reported at sf -40 C and fs 85 C with the OTA's real input capacitance (or a stated stand-in).
-     - Not built yet. Row phase_margin at 0 and 3 mA (pending).
+     - *Loop study*: the loop bench at 0, 0.3 and 3 mA at the six points with the transistor-level draft. a2d gives 60.6 to 98.1 deg at no load and 46.5 to 60.4 deg at 3 mA. Row phase_margin is pending until bias_ldo is assembled.
    * - DR21
      - The droop estimate applied the amplifier's gm to the whole VOUT error and left out the divider ratio 0.2. With it the estimate is 67 to 90 mV, and 75 uS at VOUT needs 375 uS at the input, about a 26 uA tail.
      - high
      - The estimate states gm at the OTA input and keeps the divider ratio, the OTA current is set from that gm, and iq is checked at ff and fs, 1.9 V.
-     - Not built yet. The step bench against the sizing report's estimate (pending).
+     - *Loop study*, What the step asks of a loop, states gm at the input with the divider ratio. The amplifier's current from that gm comes with its sizing (pending).
    * - DR22
      - Only about 314/1.0 um meets the leakage rule, and its gate charge between 0.1 and 3 mA is 0.60 to 0.84 pC, so a 4 uA no-load sink needs 150 to 210 ns.
      - high
      - The study uses the L that the leakage rule picks, and the load-adaptive sink is sized from that gate.
-     - Not built yet. The output-stage study and rows undershoot and phase_margin (pending).
+     - *Loop study*: each arrangement's pass device (L 0.35 to 0.5 um) is checked by the leak bench at fs, 85 C, 1.9 V and by VOUT at 3 mA at sf, -40 C, 1.7 V. Rows undershoot and phase_margin are pending.
    * - DR23
      - startup_peak runs only 10 us ramps at the locked corners, where ss carries high resistors, so the case of DR18 is never run in CI.
      - medium
      - startup.sp prints the VOUT peak for a 1 ms ramp as well as the 10 us one, and the ss low-resistor crossing on the 1 ms ramp is run once outside CI and recorded.
-     - For the reference, the rows ref_startup_peak (10 us) and ref_startup_slow_peak (1 ms) run in CI, and the crossings at ss with low and ff with high resistors, -40 to 85 C, are recorded in *bias_ref*. The regulator's startup.sp is not built yet (pending).
+     - For the reference, the rows ref_startup_peak (10 us) and ref_startup_slow_peak (1 ms) run in CI, and the crossings at ss with low and ff with high resistors, -40 to 85 C, are recorded in *bias_ref*. The regulator's startup.sp prints vout_peak and runs the 1 ms ramp through ramp = 1e-3 (rows startup_slow and startup_peak_slow of the loop study's configuration, which join signoff/bias_ldo.toml when bias_ldo is assembled), and *Loop study* records a2d's 1 ms start-up at ss with low resistors and capacitors.
+
+
+The loop plan and its probes
+----------------------------
+
+The plan was then changed for the loop, read again by hand calculation from the tables and the probes' result files, and probed with transistor-level amplifier drafts on the schematic. DR35 to DR52 are those findings. The status of each is as of the loop study of 2026-12-23 (*Loop study*).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR35
+     - Without a bleed that follows the pass leakage, C1's 160/0.35 um pass device leaks 17 to 74 uA with its gate 15 to 65 mV below VIN, and VOUT rises to 1.33 to 1.85 V at no load at fs or ff, 85 C or 1.9 V.
+     - high
+     - A bleed on VOUT that follows the leakage (a replica held off, mirrored), and the quiescent current checked at fs and ff, 27 C, 1.9 V as well as at tt.
+     - *Loop study*: the leak bench at P2 and the input current at fs, 27 C, 1.9 V for every arrangement. a1, a3c and a4f carry a bleed from a held-off replica; a2c sinks the leakage through its control devices. The locked rows vout and iq are pending until bias_ldo is assembled.
+   * - DR36
+     - At 3 mA the loop crosses at 120 to 170 MHz through the Miller path, so 1 pF of Miller capacitance needs a node of at most about 200 Ohm up to past that. 500 Ohm left 41 deg and 2 kOhm 18 deg.
+     - high
+     - The amplifier gives the Miller path a low-impedance input, or the loop gets its speed another way, chosen by the loop study with a transistor-level amplifier.
+     - *Loop study*, a4 to a4f: the folding node of a transistor-level draft measured 14 to 21 kOhm from 20 to 170 MHz. The chosen loop needs no low-impedance Miller node. The loop bench and row phase_margin (pending).
+   * - DR37
+     - An 80/0.35 um pass device behind a level shift cannot carry 3 mA, since the shift raises the least gate voltage that the drive reaches.
+     - medium
+     - The pass width is sized from the least gate voltage that the drive reaches at sf -40 C 1.7 V 3 mA.
+     - *Loop study*: a3 to a3c size the pass device from the gate's least voltage at sf, -40 C, 1.7 V, 3 mA. VOUT at 3 mA at P1 for every arrangement.
+   * - DR38
+     - A plain common-gate Miller input biased from the load replica reaches 590 to 710 Ohm at most, and 200 Ohm needs 177 to 212 uA.
+     - high
+     - The loop study closes every arrangement with a transistor-level amplifier and states the impedance of its compensation node.
+     - *Loop study*: every arrangement is closed with the transistor-level draft, and a4 records the impedance of its compensation node.
+   * - DR39
+     - A common gate carrying 170 to 300 uA through the OTA's output sinks gives 41 to 73 mV of offset sigma at VOUT at 3 mA, which a run at no load would not show.
+     - high
+     - Every current source on the OTA's output stays within a few times the pair's branch current, the offset is stated at 0 and 3 mA, and the locked row vout_sigma_load runs 30 samples at 3 mA.
+     - Not built yet. The draft's output sources carry a few uA in every arrangement; the offset at 0 and 3 mA comes with the error amplifier's sizing, and the locked row vout_sigma_load (pending).
+   * - DR40
+     - C1's level shift, fed from a core current, grows 1.315 times at sf -40 C and leaves the pass gate at 0.81 V, so VOUT falls at 3 mA.
+     - high
+     - The shift is fed from a temperature-flat current, or the drive needs no shift.
+     - *Loop study*: the drafts' master runs from V1 and is not flat; a3c needs no level shift, and a1, a2c and a4f keep one fed from that master. A flat source from VREF is left to the error amplifier's sizing (pending).
+   * - DR41
+     - The area lines leave no room for the reference's instance boxes or for about 5 pF of small MIM capacitors.
+     - medium
+     - COUT's MIM is placed over the other arrays, and the small capacitors get a line of their own.
+     - Not built yet. *Loop study* lists the small MIM capacitors of each arrangement (20 pF on VREF alone is 10,000 um2). The area row is a stretch row.
+   * - DR42
+     - The tables' halfway rule cannot hold across a model bin edge.
+     - medium
+     - The rule holds inside one bin, and lookups never interpolate across an edge.
+     - The tables' repairs (pending).
+   * - DR43
+     - A transistor-level folded cascode did not give C1 its 200 Ohm Miller node: with boosters the loop oscillated, without them it read 2.1 to 3.3 kOhm and -10 to 13 deg at 3 mA.
+     - high
+     - The study states its amplifier's compensation node and closes the chosen arrangement with a transistor-level amplifier.
+     - *Loop study*: every arrangement is closed with the transistor-level draft; the figures are from ``dhora study loop``.
+   * - DR44
+     - Biasing the whole amplifier from the load adds positive feedback (PM -62 to -160 deg), and filtered it lags the step (undershoot 521 to 1,631 mV).
+     - high
+     - Load-following bias is one candidate among several, recorded at 0.3 mA, where its margin is least.
+     - *Loop study*: the tables give every arrangement's margin at 0.3 mA. None biases the whole amplifier from the load.
+   * - DR45
+     - A slow, well-compensated folded cascode meets VOUT, phase margin and PSRR, but its undershoot is 205 to 340 mV, and capacitively coupled detectors cut it only by costing the no-load margin.
+     - high
+     - The undershoot row may stand unmet with its best figure after three recorded attempts and an analysis.
+     - *Loop study*: four arrangements and their variants, the analysis of each kind of loop, and the best undershoot in signoff/pending.
+   * - DR46
+     - Four times the COUT with the same compensation leaves the undershoot of that loop unchanged and halves its no-load margin.
+     - high
+     - COUT is no lever for an integrating loop; a larger COUT helps only with the loop recompensated for it.
+     - *Loop study*, What the step asks of a loop. COUT stays at 50 pF in every arrangement.
+   * - DR47
+     - That loop is gain-limited, not slew-limited: a 60 mV error is 12 mV at the pair, and adaptive tails, class-AB pull-downs and window comparators left 151 to 472 mV.
+     - high
+     - The study tries a fast local loop at the pass device, whose inner loop does not pass through the error amplifier, and records the figure-of-merit analysis.
+     - *Loop study*: a2 to a2c are the local loop, with its inner gain and crossing.
+   * - DR48
+     - The 1 ns response time treats the 100 ns ramp as a step. An integrating loop must move about 0.37 V of gate swing through Cm while VOUT is at most 60 mV low, Cm/(beta gm) of about 8 ns, and a local loop needs a gain of at least 7.2 and a crossing of at least about 154 MHz at 3 mA.
+     - high
+     - Each candidate is held to its own requirement, stated with its figures.
+     - *Loop study*, What the step asks of a loop, and the droop estimate against the step bench (tests/test_loop_compare.py).
+   * - DR49
+     - A local loop with one common-gate device has no headroom at one end of the 1.14 V gate span.
+     - high
+     - The sensed current is folded twice into a node with the OTA output's range, or the candidate is recorded as failing on headroom.
+     - *Loop study*, a2: the sensed current is folded by an nfet and a pfet mirror into the drive node; a2 reached the drive node's floor at sf, -40 C, 3 mA, and a2b shortened the level shift.
+   * - DR50
+     - The quiescent budget showed 18 uA of margin at fs 27 C 1.9 V where a probed loop drew 82.2 uA.
+     - high
+     - The budget is rebuilt line by line from figures at fs 27 C 1.9 V, with lines of their own for a local loop's control device and gate drive.
+     - *Loop study*, Quiescent budget: the input current at fs, 27 C, 1.9 V of every arrangement and the lines of the chosen one.
+   * - DR51
+     - 200 pF of COUT needs 100,000 um2 of MIM, and the footprint holds about 53 pF.
+     - medium
+     - COUT is held to about 53 pF over the block.
+     - *Loop study*: COUT is 50 pF in every arrangement.
+   * - DR52
+     - The loop probe does not open a local loop whose control device senses VOUT, so the phase margin would read the outer loop around a closed inner one.
+     - medium
+     - The control device's source is on SENSE, so that the probe opens both loops.
+     - *Loop study*, a2 to a2c: the control devices' sources and bodies are on SENSE, so the loop bench opens both loops.
