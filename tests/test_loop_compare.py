@@ -127,8 +127,8 @@ def test_margin_against_ring(study):
                    "mirror and drive-node poles near the crossing are not second-order")
 def test_ring_frequency_against_crossing(study):
     margin = study["loop"]["pm_deg"]
-    if margin >= loopmath.CRITICAL_MARGIN_DEG:
-        pytest.skip(f"{margin:.1f} deg at {LOAD * 1e3:g} mA is damped past 1, so the loop does not ring")
+    assert margin < loopmath.CRITICAL_MARGIN_DEG, \
+        f"{margin:.1f} deg at {LOAD * 1e3:g} mA is damped past 1, so the loop does not ring; compare at another load"
     expected = loopmath.ring_frequency(study["loop"]["f_cross_hz"], margin)
     assert study["ring"]["ring_hz"] == pytest.approx(expected, rel=RING_SHARE)
 
