@@ -212,7 +212,7 @@ Its phase margin at 3 mA is the least at P5 (46.5 deg) and its gain margin at 3 
 
 With VTAP carrying the mixer's stated load (``--at vtap_load=1``) at tt, 27 C, 1.8 V, a2d gives 63.0 and 50.5 deg at 0 and 3 mA, 1.0131 V 200 us after the 10 us ramp with no overshoot, and 64.8 mV of undershoot (against 63.4 mV open). The 50 nA lift VOUT by 6 mV, as the 125 mV/uA of the port table gives.
 
-The supply rejection at 10 kHz is 28.2 to 34.9 dB, which the reference bounds as shown above. With the reference variant the loop's own rejection is given in the a2d table on that variant. The least rejection from 1 MHz to 3 GHz is 15.0 to 30.0 dB.
+The supply rejection at 10 kHz is 28.2 to 34.9 dB, which the reference bounds as shown above. With the reference variant the loop's own rejection is 33.7 to 50.3 dB: 40 dB is met at every point but P1 (sf, -40 C, 1.7 V), where it is 33.7 to 33.9 dB. With the variant a2d also overshoots by 1510.8 mV on the load release at P1, against 59.7 mV on the reference as drawn. The variant draws MN3's current from V1, which feeds the drafts' bias master, and that interaction was not examined further. The least rejection from 1 MHz to 3 GHz is 15.0 to 30.0 dB.
 
 What the error amplifier must give
 ----------------------------------
@@ -313,7 +313,7 @@ What stays open
 ---------------
 
 - Undershoot. The best arrangement, a2d, gives 47.2 to 117.0 mV against 60 mV, met at P1 and P5. Four arrangements in 14 netlists were recorded, and the analysis above gives each kind of loop's requirement: the integrating loops reach 61 ns of integration time at best against about 8 ns, and the local loop 70 to 102 MHz of crossing at 3 mA against about 154 MHz, which costs about 17 uA more than the quiescent row leaves. The row stays pending with its best figure.
-- Supply rejection at 10 kHz. The reference bounds it to about 28 dB, and the reference variant that rejects VIN by 54 to 61 dB moves VREF out of its row at 85 C.
+- Supply rejection at 10 kHz. The reference bounds it to about 28 dB, and the reference variant that rejects VIN by 54 to 61 dB moves VREF out of its row at 85 C. With that variant a2d still misses 40 dB at P1 (33.7 dB).
 - The start-up peak on the 1 ms ramp at ss with low resistors and capacitors (1.28 to 1.70 V at -40 and 27 C), which needs a start-up hold of the pass gate tied to the bias master.
 - The error amplifier's sizing, offset, gain of 60 dB and flat bias, and the 20 pF on VREF, come with the amplifier.
 - Not run in this study: VTAP loaded, mismatch samples, the step at 0.3 mA, the extracted netlist.
