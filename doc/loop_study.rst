@@ -109,7 +109,7 @@ a1, the slow main loop
 
 The output stage follows C1 of the plan. The native follower (four nfet_03v3_nvt of 5/0.5 um) drives the pass gate through a level shift of 150 kOhm with 0.8 pF across it, and a 1 uA pfet pull-up takes the gate within 8 to 36 mV of VIN. The follower's sink is a fixed 2 uA and a sink mirrored from a 1/100 pass replica, and a bleed of 30 times a 1/10 replica held off follows the pass leakage. The pass device is 16 fingers of 10/0.35 um. The Miller capacitor (1.15 pF with 25 kOhm) runs from SENSE to the amplifier output. The pair carries about 2 uA a side, so Cm/(beta gm) is about 96 ns.
 
-a1 holds VOUT and the quiescent current, but its no-load loop has a phase that climbs to +218 deg below the crossing at sf and ss, -40 C (the broken loop has a right-half-plane pole), the 10 us start-up takes VOUT to VIN because the pass gate floats low until the bias master runs, and its undershoot is 292 to 556 mV.
+a1 holds VOUT and the quiescent current, but its no-load loop has a phase that climbs to +218 deg below the crossing at sf and ss, -40 C (the broken loop has a right-half-plane pole), the 10 us start-up takes VOUT to VIN because the pass gate floats low until the bias master runs, and its undershoot is 292 to 556 mV. Its supply rejection at P6 and 3 mA reads 0.0 dB at every frequency, where the dc bench regulates at 1.0068 V, which suggests another operating point in the AC run; it was not examined.
 
 a2, a2b and a2c, the local loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
