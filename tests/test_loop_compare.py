@@ -65,13 +65,15 @@ def command(bench: str, *points: str) -> list[str]:
 FIGURES = {"loop": ("pm_deg", "f_cross_hz"), "step": ("undershoot_mv",), "ring": ("overshoot_pct", "ring_hz")}
 
 
-def figures_of(bench: str, output: str, status: int) -> dict[str, float]:
-    # signoff exits with 1 when a row of the study misses too, so the run is judged by its log
+def figures_of(bench: str, output: str, status: int, *points: str) -> dict[str, float]:
+    # signoff exits with 1 when a row of the study misses too, so the run is judged by its log; the
+    # study's rows with VTAP loaded add runs of their own, so the log is the one of these points
     assert status in (0, 1), output
-    logs = sorted((ROOT / "build" / "signoff" / f"{COPY_NAME}.sim.{bench}" / "spec" / bench).glob("*/run.log"))
-    assert len(logs) == 1, f"{bench}: {len(logs)} run logs\n{output}"
-    log = logs[0].read_text()
-    assert not re.search(r"^\s*error\b", log, re.M | re.I), f"{logs[0]} holds an error\n{output}"
+    folder = "tt" + "".join(f"_{point.replace('=', '_')}" for point in sorted(points))
+    log_path = ROOT / "build" / "signoff" / f"{COPY_NAME}.sim.{bench}" / "spec" / bench / folder / "run.log"
+    assert log_path.is_file(), f"{bench}: no run log {log_path}\n{output}"
+    log = log_path.read_text()
+    assert not re.search(r"^\s*error\b", log, re.M | re.I), f"{log_path} holds an error\n{output}"
     figures = parse_figures(log)
     missing = [name for name in FIGURES[bench] if name not in figures]
     assert not missing, f"{bench} printed no {', '.join(missing)}\n{output}"
@@ -88,15 +90,16 @@ def study():
 
     figures = {}
     loop = subprocess.run(command("loop", f"iload={LOAD}"), cwd=ROOT, capture_output=True, text=True)
-    figures["loop"] = figures_of("loop", loop.stdout + loop.stderr, loop.returncode)
+    figures["loop"] = figures_of("loop", loop.stdout + loop.stderr, loop.returncode, f"iload={LOAD}")
 
     # step and ring side by side, two simulations at once at most
+    benches = {"step": (), "ring": (f"iload={LOAD}",)}
     runs = {bench: subprocess.Popen(command(bench, *points), cwd=ROOT, stdout=subprocess.PIPE,
                                     stderr=subprocess.STDOUT, text=True)
-            for bench, points in (("step", ()), ("ring", (f"iload={LOAD}",)))}
+            for bench, points in benches.items()}
     for bench, run in runs.items():
         output, _ = run.communicate()
-        figures[bench] = figures_of(bench, output, run.returncode)
+        figures[bench] = figures_of(bench, output, run.returncode, *benches[bench])
     return figures
 
 
