@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from dhora import loopmath
+from dhora import loopmath, loopstudy
 from dhora.ngspice import parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,13 +41,7 @@ def arrangement_name() -> str:
 
 def output_capacitance(assembly: str = ARRANGEMENT) -> float:
     """COUT in farads: the cap_mim_m3_1 instances from VOUT to VSS of the assembly and its includes."""
-    text = ""
-    pending = [ROOT / assembly]
-    while pending:
-        path = pending.pop()
-        content = path.read_text()
-        text += content
-        pending += [path.parent / name for name in re.findall(r"^\.include\s+(\S+)", content, re.M | re.I)]
+    text = "\n".join(loopstudy.netlist_lines(ROOT / assembly))
     area = sum(float(width) * float(length) for width, length in re.findall(
         r"^x\S+\s+vout\s+vss\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)", text, re.M | re.I))
     assert area > 0, f"no cap_mim_m3_1 from VOUT to VSS in {assembly}"
@@ -82,11 +76,7 @@ def figures_of(bench: str, output: str, status: int, *points: str) -> dict[str, 
 
 @pytest.fixture(scope="module")
 def study():
-    # a copy of the study's configuration under its own name, so that its run folders are its own
-    text = CONFIG.read_text()
-    assert text.count('name = "loop_study"') == 1
-    (ROOT / "build").mkdir(exist_ok=True)
-    (ROOT / "build" / f"{COPY_NAME}.toml").write_text(text.replace('name = "loop_study"', f'name = "{COPY_NAME}"'))
+    loopstudy.config_copy(COPY_NAME, ROOT / "build", CONFIG)
 
     figures = {}
     loop = subprocess.run(command("loop", f"iload={LOAD}"), cwd=ROOT, capture_output=True, text=True)

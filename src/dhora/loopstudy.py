@@ -99,9 +99,9 @@ def parse(bench: str, corner: str, output: str) -> dict[tuple, dict[str, float]]
     return results
 
 
-def pass_fingers(netlist: Path) -> int:
-    """Pass device fingers XMPASS_1 to _N in an arrangement's netlist or the files it includes."""
-    names, seen, files = set(), set(), [Path(netlist)]
+def netlist_lines(netlist: Path) -> list[str]:
+    """Lines of a netlist and of every file that it includes, each file once."""
+    lines, seen, files = [], set(), [Path(netlist)]
     while files:
         path = files.pop()
         if path in seen:
@@ -113,12 +113,31 @@ def pass_fingers(netlist: Path) -> int:
             include = re.match(r"^\.include\s+(\S+)", line, re.I)
             if include:
                 files.append(path.parent / include[1].strip("\"'"))
-            device = re.match(r"^XMPASS_(\d+)\s", line, re.I)
-            if device:
-                names.add(int(device[1]))
+            lines.append(line)
+    return lines
+
+
+def pass_fingers(netlist: Path) -> int:
+    """Pass device fingers XMPASS_1 to _N in an arrangement's netlist or the files it includes."""
+    names = set()
+    for line in netlist_lines(netlist):
+        device = re.match(r"^XMPASS_(\d+)\s", line, re.I)
+        if device:
+            names.add(int(device[1]))
     if not names or names != set(range(1, max(names) + 1)):
         raise StudyError(f"{netlist}: the pass device must be XMPASS_1 to XMPASS_N, found {sorted(names)}")
     return max(names)
+
+
+def config_copy(name: str, folder: Path = WORK, source: Path = CONFIG) -> Path:
+    """The study's configuration under another name, so that its runs get folders of their own."""
+    text, count = re.subn(r'^name = "loop_study"$', f'name = "{name}"', Path(source).read_text(), flags=re.M)
+    if count != 1:
+        raise StudyError(f"{source} has no name line to rename")
+    config = Path(folder) / f"{name}.toml"
+    config.parent.mkdir(parents=True, exist_ok=True)
+    config.write_text(text)
+    return config
 
 
 def _conditions(point: Point, load, extra=()) -> tuple:
@@ -140,14 +159,7 @@ def _command(config: Path, bench: str, point: Point, loads, arr: str, ref: str, 
 
 def _job(arr: str, ref: str, bench: str, point: Point, loads, figures):
     # a configuration of its own name, since runs of one name share a folder
-    name = f"loop_{arr}_{bench}_{point.name}"
-    config = WORK / f"{name}.toml"
-    config.parent.mkdir(parents=True, exist_ok=True)
-    text = CONFIG.read_text()
-    text, count = re.subn(r'^name = "loop_study"$', f'name = "{name}"', text, flags=re.M)
-    if count != 1:
-        raise StudyError(f"{CONFIG} has no name line to rename")
-    config.write_text(text)
+    config = config_copy(f"loop_{arr}_{bench}_{point.name}")
     extra = ()
     if bench == "leak":
         extra = (("fingers", f"{float(pass_fingers(Path('cells/study') / f'bias_ldo_{arr}.spice'))}"),)
