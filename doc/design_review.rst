@@ -159,7 +159,7 @@ After the reference core was drawn, the plan was probed by simulation on the sch
      - At no load the pass device's gm puts the output pole near 0.5 MHz, and the loop deck read 11.5 to 13.4 deg at no load against 45 to 48 deg at 3 mA. Once the pair's input capacitance is on the feedback node, no feed-forward capacitor helps.
      - high
      - No load is the compensation's design point and 3 mA the second, each reported at sf -40 C and fs 85 C with the OTA's real input capacitance (or a stated stand-in).
-     - *Loop study*: the loop bench at 0, 0.3 and 3 mA at the six points with the transistor-level draft. a2d gives 60.6 to 98.1 deg at no load and 46.5 to 60.4 deg at 3 mA. Row phase_margin is pending until bias_ldo is assembled.
+     - *Loop study*: the loop bench at 0, 0.3 and 3 mA at the six points with the transistor-level draft. a2d gives 60.6 to 98.1 deg at no load and 46.5 to 60.4 deg at 3 mA at the six points, and fails the row at ss, 1.8 V, 3 mA, -40 and 27 C. Row phase_margin is pending until bias_ldo is assembled.
    * - DR21
      - The droop estimate applied the amplifier's gm to the whole VOUT error and left out the divider ratio 0.2. With it the estimate is 67 to 90 mV, and 75 uS at VOUT needs 375 uS at the input, about a 26 uA tail.
      - high

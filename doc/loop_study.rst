@@ -204,11 +204,11 @@ The tables below are written by ``dhora study loop`` on 2026-12-23, at the six p
 Chosen loop
 -----------
 
-The study chooses a2d, the local loop, and ``cells/ldo_output.spice`` holds its output stage as a cell of its own, with kit devices only. It holds VOUT (0.9934 to 1.0140 V), the phase margin (46.5 to 98.1 deg at 0, 0.3 and 3 mA), the quiescent current (70.2 uA at fs, 27 C, 1.9 V and 75.9 uA at ff, 27 C, 1.9 V) and both start-up rows at the six points, and it gives the least undershoot of the four arrangements, 47.2 to 117.0 mV. The row is met at P1 and P5 only. a3c holds the same rows with more margin in current (39.5 uA) and phase, but its undershoot is 273 to 522 mV, and a4f misses the start-up peak.
+The study chooses a2d, the local loop, and ``cells/ldo_output.spice`` holds its output stage as a cell of its own, with kit devices only. At the six points it holds VOUT (0.9934 to 1.0140 V), the phase margin (46.5 to 98.1 deg at 0, 0.3 and 3 mA), the quiescent current (70.2 uA at fs, 27 C, 1.9 V and 75.9 uA at ff, 27 C, 1.9 V) and both start-up rows, and it gives the least undershoot of the four arrangements, 47.2 to 117.0 mV. The row is met at P1 and P5 only. It fails the phase margin row at ss, 1.8 V and 3 mA, at -40 and 27 C, which the six points leave out, since the margin falls as VIN rises. a3c holds the same rows with more margin in current (39.5 uA) and phase, but its undershoot is 273 to 522 mV, and a4f misses the start-up peak.
 
 a2d is a2b with two start-up repairs and a slower outer loop. The 20 pF on VREF of a2c made the outer loop faster, since VREF no longer follows FB through the pair's gates, and left 16.6 to 46.3 deg at no load. Its outer integrator grew from 0.39 to 1.57 pF, which restored 60.6 to 98.1 deg at no load.
 
-Its phase margin at 3 mA is the least at P5 (46.5 deg) and its gain margin at 3 mA is 6.6 to 9.7 dB, under the 10 dB of the stretch row. On a 1 ms ramp at ss with low resistors and capacitors, the crossing that the corners do not pair, a2d settles at 0.9892 to 1.0041 V but peaks at 1.6957 and 1.5859 V at -40 C (VIN 1.7 and 1.9 V) and at 1.3486 and 1.2809 V at 27 C, against the 1.10 V of startup_peak_slow; at 85 C it does not overshoot (``signoff sim signoff/loop_study.toml startup --schematic -D arr=a2d --corner ss_low_rc --at ramp=1e-3 --at vdd=1.7,1.9 --at temp=-40,27,85``). On the slow ramp the pass device conducts before the master and the amplifier are biased, which the 2 MOhm pull-up holds off only on the 10 us ramp, so a start-up hold tied to the bias master is still needed.
+Its phase margin at 3 mA is the least of the six points at P5 (46.5 deg) and its gain margin at 3 mA is 6.6 to 9.7 dB, under the 10 dB of the stretch row. On a 1 ms ramp at ss with low resistors and capacitors, the crossing that the corners do not pair, a2d settles at 0.9892 to 1.0041 V but peaks at 1.6957 and 1.5859 V at -40 C (VIN 1.7 and 1.9 V) and at 1.3486 and 1.2809 V at 27 C, against the 1.10 V of startup_peak_slow; at 85 C it does not overshoot (``signoff sim signoff/loop_study.toml startup --schematic -D arr=a2d --corner ss_low_rc --at ramp=1e-3 --at vdd=1.7,1.9 --at temp=-40,27,85``). On the slow ramp the pass device conducts before the master and the amplifier are biased, which the 2 MOhm pull-up holds off only on the 10 us ramp, so a start-up hold tied to the bias master is still needed.
 
 With VTAP carrying the mixer's stated load (``--at vtap_load=1``) at tt, 27 C, 1.8 V, a2d gives 63.0 and 50.5 deg at 0 and 3 mA, 1.0131 V 200 us after the 10 us ramp with no overshoot, and 64.8 mV of undershoot (against 63.4 mV open). The 50 nA lift VOUT by 6 mV, as the 125 mV/uA of the port table gives.
 
@@ -235,7 +235,7 @@ In a2d the amplifier is outside the inner loop. It only sets the level of VG, th
    * - DC gain
      - 47 dB from FB to VG at 10 Hz, measured on an earlier draft netlist at sf, -40 C, no load; DR4 asks at least 60 dB at every corner, and the remaining VOUT error (0.9934 to 1.0140 V) includes VREF's own spread
    * - Offset at 0 and 3 mA
-     - not measured in this study; the amplifier's current does not change with the load
+     - the draft's offset makes a2d fail vout_sigma, vout_sigma_temp and vout_sigma_load; the amplifier's current does not change with the load
    * - Current at 0 and 3 mA
      - 10.0 uA from VIN at fs, 27 C, 1.9 V at no load, fixed by the master, so the same at 3 mA
 
@@ -315,5 +315,7 @@ What stays open
 - Undershoot. The best arrangement, a2d, gives 47.2 to 117.0 mV against 60 mV, met at P1 and P5. Four arrangements in 14 netlists were recorded, and the analysis above gives each kind of loop's requirement: the integrating loops reach 61 ns of integration time at best against about 8 ns, and the local loop 70 to 102 MHz of crossing at 3 mA against about 154 MHz, which costs about 17 uA more than the quiescent row leaves. The row stays pending with its best figure.
 - Supply rejection at 10 kHz. The reference bounds it to about 28 dB, and the reference variant that rejects VIN by 54 to 61 dB moves VREF out of its row at 85 C. With that variant a2d still misses 40 dB at P1 (33.7 dB).
 - The start-up peak on the 1 ms ramp at ss with low resistors and capacitors (1.28 to 1.70 V at -40 and 27 C), which needs a start-up hold of the pass gate tied to the bias master.
+- The phase margin at ss, 1.8 V and 3 mA, at -40 and 27 C, which a2d fails. The six points hold ss only at 1.7 V, and the margin falls as VIN rises.
+- The output spread with the draft amplifier. Its offset makes a2d fail vout_sigma, vout_sigma_temp and vout_sigma_load.
 - The error amplifier's sizing, offset, gain of 60 dB and flat bias, and the 20 pF on VREF, come with the amplifier.
 - Not run in this study: VTAP loaded, mismatch samples, the step at 0.3 mA, the extracted netlist.
